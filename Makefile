@@ -1,15 +1,22 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/kurbiq.toml
 TT_BENCHES := main tune noise hd3 wake ota_loop fbamp_loop startup ac
 
-.PHONY: all netlists characterise test pytest signoff seq_tb clean
+.PHONY: all netlists layout characterise test pytest signoff seq_tb clean
 
 all: netlists characterise
 
 netlists: spice/wakeseq.sp
+
+# drawn leaf cells, one GDS each
+layout: build/layout/rbank.gds build/layout/fbamp.gds
+
+build/layout/%.gds: layout/core.py layout/kit.py layout/%.py
+	$(PYTHON_EXE) layout/core.py $*
 
 # sequencer gate netlist, the wakeseq cell's schematic
 build/wakeseq/wakeseq.json: rtl/wakeseq.sv flow/synth.tcl
@@ -41,3 +48,17 @@ test: netlists pytest signoff
 
 clean:
 	rm -rf build
+
+# crossing corners and mismatch, outside CI; results under build/crossings and build/mismatch
+BENCHES ?= ota fbamp rbank capbank bias tune
+CORNERS ?=
+MISMATCH_CORNERS ?= tt ss_cold
+SAMPLES ?= 30
+
+.PHONY: crossings mismatch
+
+crossings:
+	$(PYTHON) benches/crossings.py --benches $(BENCHES) $(if $(CORNERS),--corners $(CORNERS))
+
+mismatch:
+	$(PYTHON) benches/mismatch.py --corners $(MISMATCH_CORNERS) --samples $(SAMPLES)

@@ -1,6 +1,6 @@
 * kurbiq ac response and output offset at the nominal setting
 .include spice/biquad.sp
-.param code=7 rc_code=2 vctl_set=0.17 vicm=0.40 vin_ac=1 vin_tone=0 f_tone=200k
+.param code=7 rc_code=2 vctl_set=0.17 vicm=0.40 vin_ac=1 vin_tone=0 f_tone=200k vin_step=0 t_step=0.2u
 .include benches/supplies.sp
 .include benches/common.sp
 .include benches/biquad_input.sp

@@ -1,34 +1,81 @@
-"""ota_loop: differential and common-mode loop gain of both OTAs in the filter, every fbamp in place."""
+"""ota_loop: differential and common-mode loop gain of both OTAs in the filter, every fbamp in place, and a
+small step that shows whether their outputs ring."""
 
 import sys
 
+import numpy as np
+
 from kurbiq import fixture, loops, probe
-from kurbiq.measure import MeasureError, worst
+from kurbiq.measure import MeasureError, phase_margin, ring_peaks, worst
 from kurbiq.ngspice import Session, SimulationError, signoff_environment
 
-AMPLIFIERS = {"1": "xota1", "2": "xota2"}
-OUTPUTS = {"1": ["xdut.o1p", "xdut.o1n"], "2": ["outp", "outn"]}
+# instance, output nets in biquad, and the same nets seen from the top
+AMPLIFIERS = {"1": ("xota1", ["o1p", "o1n"], ["xdut.o1p", "xdut.o1n"]),
+              "2": ("xota2", ["outp", "outn"], ["outp", "outn"])}
+STEP_V, STEP_AT, STEP_WINDOW, HYSTERESIS_V = 0.02, 0.2e-6, 0.3e-6, 0.2e-3
+
+
+def deck(header, netlist):
+    """biquad with a Tian probe at each OTA's output pins, and each OTA a copy broken inside its outputs."""
+    cells = netlist.read_text()
+    biquad = (fixture.ROOT / "spice" / "biquad.sp").read_text()
+    copies = []
+    for label, (instance, nets, _) in AMPLIFIERS.items():
+        biquad = loops.probed_pins(biquad, "biquad", instance, f"pin{label}", nets)
+        copies.append(loops.broken_ota(cells, label))
+        biquad = probe.swap_cell(biquad, instance, f"ota_{label}")
+    labels = [f"{kind}{label}" for label in AMPLIFIERS for kind in ("pin", "out", "stage")]
+    extra = "\n".join(copies) + loops.probe_params(labels) + "\n"
+    return fixture.biquad_deck("kurbiq ota loop bench", header, netlist, biquad, extra)
 
 
 def main():
     header, netlist, folder = signoff_environment()
-    cells = netlist.read_text()
-    biquad = (fixture.ROOT / "spice" / "biquad.sp").read_text()
-    copies = []
-    for label, instance in AMPLIFIERS.items():
-        copies.append(loops.probed_cell(cells, "ota", label, ["outp", "outn"]))
-        biquad = probe.swap_cell(biquad, instance, f"ota_{label}")
-    extra = "\n".join(copies) + loops.probe_params(AMPLIFIERS) + "\n"
-    session = Session(fixture.biquad_deck("kurbiq ota loop bench", header, netlist, biquad, extra), folder)
+    session = Session(deck(header, netlist), folder)
     figures = {}
     try:
-        for label, instance in AMPLIFIERS.items():
+        for label, (instance, nets, nodes) in AMPLIFIERS.items():
+            prefix = f"xdut.{instance}"
+            inner = [f"xdut.{net}_pin{label}" for net in nets]
+
+            # differential: at the pins, Cc and the CM sense with the amplifier
+            ugf, margin = loops.loop_gain(session, f"pin{label}", "xdut", nodes, True)
+            figures[f"ota{label}_dm_ugf_mhz"] = ugf / 1e6
+            figures[f"ota{label}_dm_pm_deg"] = margin
+
+            # common mode: the CM sense must sit on the load side, or the break misses the CM loop
+            ugf, margin = loops.loop_gain(session, f"out{label}", prefix, inner, False)
+            figures[f"ota{label}_cm_ugf_mhz"] = ugf / 1e6
+            figures[f"ota{label}_cm_pm_deg"] = margin
+            ugf, margin = loops.loop_gain(session, f"out{label}", prefix, inner, True)
+            figures[f"ota{label}_dm_sense_load_pm_deg"] = margin
+
+            # output-stage return ratio, Cc on the load side; a common-mode one may stay below unity,
+            # and then only its peak is printed
+            stage = [f"{prefix}.{net}_amp" for net in ("outp", "outn")]
             for mode, differential in (("dm", True), ("cm", False)):
-                ugf, margin = loops.loop_gain(session, label, f"xdut.{instance}", OUTPUTS[label], differential)
-                figures[f"ota{label}_{mode}_ugf_mhz"] = ugf / 1e6
-                figures[f"ota{label}_{mode}_pm_deg"] = margin
+                freq, gain = loops.loop_transfer(session, f"stage{label}", prefix, stage, differential)
+                figures[f"ota{label}_{mode}_stage_peak_db"] = 20 * np.log10(np.abs(gain).max())
+                if np.abs(gain).max() > 1:
+                    ugf, margin = phase_margin(freq, gain)
+                    figures[f"ota{label}_{mode}_stage_ugf_mhz"] = ugf / 1e6
+                    figures[f"ota{label}_{mode}_stage_pm_deg"] = margin
         for mode in ("dm", "cm"):
             figures[f"{mode}_pm_deg"] = worst([figures[f"ota{label}_{mode}_pm_deg"] for label in AMPLIFIERS])
+
+        # small step on one input
+        session.alter(vin_ac=0, vin_step=STEP_V, t_step=STEP_AT)
+        outputs = [net for _, _, nodes in AMPLIFIERS.values() for net in nodes]
+        session.command("save " + " ".join(outputs), f"tran 0.5n {STEP_AT + 2 * STEP_WINDOW:.6g} 0 0.5n")
+        data = session.table("step", *[f"v({net})" for net in outputs])
+        time = data[:, 0]
+        for k, label in enumerate(AMPLIFIERS):
+            plus, minus = data[:, 4 * k + 1], data[:, 4 * k + 3]
+            for mode, signal in (("dm", plus - minus), ("cm", (plus + minus) / 2)):
+                figures[f"ota{label}_{mode}_ring_peaks"] = ring_peaks(time, signal, STEP_AT,
+                                                                      STEP_AT + STEP_WINDOW, HYSTERESIS_V)
+                after = (time >= STEP_AT) & (time <= STEP_AT + STEP_WINDOW)
+                figures[f"ota{label}_{mode}_step_swing_mv"] = 1e3 * float(np.ptp(signal[after]))
     except (SimulationError, MeasureError, probe.ProbeError) as error:
         print(f"ota_loop failed: {error}", file=sys.stderr)
         return 1

@@ -10,10 +10,11 @@ Q_TARGET = 1 / 2**0.5
 VCTL_RANGE = (0.10, 0.50)
 VCTL_MID = 0.17
 INPUT_CM = 0.40
+INPUT_CM_TOLERANCE = 0.005
 BANDWIDTH_CODE = 2
 CODES = range(16)
 
-PARAMETERS = ".param code=7 rc_code={bandwidth} vctl_set={vctl} vicm={vicm} vin_ac=1 vin_tone=0 f_tone=200k"
+PARAMETERS = ".param code=7 rc_code={bandwidth} vctl_set={vctl} vicm={vicm} vin_ac=1 vin_tone=0 f_tone=200k vin_step=0 t_step=0.2u"
 
 
 def biquad_deck(title, header, netlist, biquad=None, extra="", **start):

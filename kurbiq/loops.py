@@ -1,52 +1,112 @@
-"""Loop gains of the amplifiers in place, by Tian's method at each amplifier's output node."""
+"""Loop gains of the amplifiers in place, by Tian's method where each amplifier meets its network."""
 
 import re
 
-from . import fixture, probe
+from . import probe
 from .measure import phase_margin, tian_loop_gain
 
 MOS = re.compile(r"sg13_lv_[np]mos", re.I)
 SWEEP = "dec 20 1k 2g"
 
 
-def cut_output(cell_text, net, new_net):
-    """Move every transistor terminal on net (the output stage's drains) to new_net.
+def _nodes(words):
+    """Node words of an instance line: up to the model or subcircuit name, which is the last word without '='."""
+    if words[0][0].lower() in "rcl":
+        return list(range(1, 3))
+    names = [k for k, word in enumerate(words) if "=" not in word]
+    return list(range(1, names[-1]))
 
-    The rest of net (compensation, sensing, feedback, pin) stays on the load side."""
+
+def cut_output(cell_text, net, new_net, amplifier_nets=()):
+    """Move the amplifier's side of net to new_net.
+
+    The amplifier's side is every transistor drain or source on net (the output stage), and every other
+    device from net to one of amplifier_nets (a Miller branch). The rest of net stays on the load side."""
     lines = cell_text.splitlines()
     moved = 0
     for k, line in enumerate(lines):
         words = line.split()
-        if words and words[0].lower().startswith("x") and any(MOS.fullmatch(word) for word in words):
-            # drain and source only: a gate on the output is a load
-            for pin in (1, 3):
-                if words[pin] == net:
-                    words[pin] = new_net
-                    moved += 1
-            lines[k] = " ".join(words)
+        if not words or words[0][0].lower() not in "xrc" or words[0].startswith("."):
+            continue
+        if any(MOS.fullmatch(word) for word in words):
+            pins = [pin for pin in (1, 3) if words[pin] == net]
+        else:
+            nodes = _nodes(words)
+            others = {words[pin] for pin in nodes} - {net}
+            pins = [pin for pin in nodes if words[pin] == net] if others & set(amplifier_nets) else []
+        for pin in pins:
+            words[pin] = new_net
+            moved += 1
+        lines[k] = " ".join(words)
     if not moved:
-        raise probe.ProbeError(f"no transistor drives {net}")
+        raise probe.ProbeError(f"nothing drives {net}")
     return "\n".join(lines) + "\n"
 
 
-def probed_cell(netlist_text, cell, label, outputs):
-    """A copy of cell, named cell_label, with a Tian probe at each output net.
-
-    The probes take their AC drive from vinj_label and iinj_label, the second output's phase from
-    phase_label, so one deck serves differential (180) and common-mode (0) loops."""
-    body = probe.rename(probe.subckt(netlist_text, cell), cell, f"{cell}_{label}")
+def probe_lines(label, driver_nets, load_nets):
+    """Tian sources from each driver net to its load net, the second in the phase phase_label."""
     lines = []
-    for index, net in enumerate(outputs):
-        body = cut_output(body, net, f"{net}_drive")
+    for index, (driver, load) in enumerate(zip(driver_nets, load_nets)):
         phase = "0" if index == 0 else f"{{phase_{label}}}"
-        lines += [f"vtian{index} {net} {net}_drive dc 0 ac {{vinj_{label}}} {phase}",
-                  f"itian{index} 0 {net} dc 0 ac {{iinj_{label}}} {phase}"]
-    return probe.add(body, *lines)
+        lines += [f"vtian_{label}_{index} {load} {driver} dc 0 ac {{vinj_{label}}} {phase}",
+                  f"itian_{label}_{index} 0 {load} dc 0 ac {{iinj_{label}}} {phase}"]
+    return lines
+
+
+def probed_cell(netlist_text, cell, label, outputs, amplifier_nets=()):
+    """A copy of cell, named cell_label, broken at each output net with a Tian probe."""
+    body = probe.rename(probe.subckt(netlist_text, cell), cell, f"{cell}_{label}")
+    drivers = []
+    for net in outputs:
+        body = cut_output(body, net, f"{net}_{label}", amplifier_nets)
+        drivers.append(f"{net}_{label}")
+    return probe.add(body, *probe_lines(label, drivers, outputs))
+
+
+def probed_pins(level_text, cell, instance, label, nets):
+    """The subcircuit cell of level_text with instance's pins on nets moved behind a Tian probe each."""
+    body = probe.subckt(level_text, cell)
+    drivers = []
+    for net in nets:
+        body = probe.cut(body, instance, net, f"{net}_{label}")
+        drivers.append(f"{net}_{label}")
+    return probe.add(body, *probe_lines(label, drivers, nets))
+
+
+def broken_amplifier(cells, cell, label, outputs, miller_nets):
+    """A copy of an amplifier cell, named cell_label, broken twice at each output.
+
+    Probe out_label has the output stage and its Miller branches (the devices that end on miller_nets) on
+    the amplifier side, and everything else on the output net (feedback network, common-mode sense, the
+    pin and what it drives) on the load side. Probe stage_label lies behind the output stage alone, with
+    the Miller branches on its load side."""
+    body = probe.rename(probe.subckt(cells, cell), cell, f"{cell}_{label}")
+    for net in outputs:
+        body = cut_output(body, net, f"{net}_amp", miller_nets)
+        body = cut_output(body, f"{net}_amp", f"{net}_stage")
+    return probe.add(body, *probe_lines(f"out{label}", [f"{net}_amp" for net in outputs], outputs),
+                     *probe_lines(f"stage{label}", [f"{net}_stage" for net in outputs],
+                                  [f"{net}_amp" for net in outputs]))
+
+
+def broken_fbamp(cells, label):
+    return broken_amplifier(cells, "fbamp", label, ["gate"], ("zp", "zn"))
+
+
+def broken_ota(cells, label):
+    return broken_amplifier(cells, "ota", label, ["outp", "outn"], ("z1", "z2"))
 
 
 def loop_gain(session, label, prefix, nodes, differential):
-    """Loop gain of one probed amplifier; prefix is its instance path (xdut.xota1) and nodes are the
-    output nets as the level above names them (xdut.o1p), because a port takes its parent's name."""
+    """Unity-gain frequency and phase margin of one probe set (arguments as for loop_transfer)."""
+    return phase_margin(*loop_transfer(session, label, prefix, nodes, differential))
+
+
+def loop_transfer(session, label, prefix, nodes, differential):
+    """Frequencies and loop gain of one probe set.
+
+    prefix is the instance path of the level that holds the probe (xdut or xdut.xota1), and nodes the load
+    nets as the top level names them (xdut.o1p, or outp for a port of xdut)."""
     session.alter(**{f"phase_{label}": 180 if differential else 0, f"vinj_{label}": 1, f"iinj_{label}": 0})
     runs = []
     for drive in ("voltage", "current"):
@@ -54,8 +114,8 @@ def loop_gain(session, label, prefix, nodes, differential):
             session.alter(**{f"vinj_{label}": 0, f"iinj_{label}": 1})
         session.command(f"ac {SWEEP}")
         vectors = [f"v({net})" for net in nodes]
-        vectors += [f"i(v.{prefix}.vtian{index})" for index in range(len(nodes))]
-        data = session.table(f"{label}_{drive}", *vectors)
+        vectors += [f"i(v.{prefix}.vtian_{label}_{index})" for index in range(len(nodes))]
+        data = session.table(f"{label}_{'dm' if differential else 'cm'}_{drive}", *vectors)
         columns = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(len(vectors))]
         half = len(nodes)
         if half == 1:
@@ -67,7 +127,7 @@ def loop_gain(session, label, prefix, nodes, differential):
         runs += [voltage, current]
         freq = data[:, 0]
     session.alter(**{f"vinj_{label}": 0, f"iinj_{label}": 0})
-    return phase_margin(freq, tian_loop_gain(*runs))
+    return freq, tian_loop_gain(*runs)
 
 
 def probe_params(labels):

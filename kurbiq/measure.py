@@ -141,6 +141,33 @@ def settling_time(time, signal, start, fraction=0.01, final_span=None, band=None
     return float(time[k] + step * (time[k + 1] - time[k]) - start), final
 
 
+def ring_peaks(time, signal, start, stop, hysteresis):
+    """Peaks of the signal between start and stop, each counted once the signal has risen by more than
+    hysteresis from the last trough and fallen by more than hysteresis from the peak."""
+    time, signal = _checked(time, signal)
+    _increasing(time, "time")
+    if hysteresis <= 0:
+        raise MeasureError("the hysteresis must be positive")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError("too few points between start and stop")
+    values = signal[inside]
+    peaks = 0
+    rising = True
+    low = high = values[0]
+    for value in values[1:]:
+        if rising:
+            high = max(high, value)
+            if high - value > hysteresis and high - low > hysteresis:
+                peaks += 1
+                rising, low = False, value
+        else:
+            low = min(low, value)
+            if value - low > hysteresis:
+                rising, high = True, value
+    return peaks
+
+
 def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
     """Loop gain by Tian's method from two AC runs at one break.
 
@@ -152,20 +179,32 @@ def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
 
 
 def phase_margin(freq, loop_gain):
-    """Unity-gain frequency and phase margin (degrees) of a negative-feedback loop gain."""
+    """Unity-gain frequency and phase margin (degrees) at the last unity crossing of a loop gain.
+
+    The loop gain is positive at low frequency for plain negative feedback. The phase is unwrapped from
+    the top of the sweep down and read against -180 degrees on the branch (-360, 0] at the crossing, so a
+    low-frequency phase near 180 degrees (a two-integrator loop) does not enter, and a loop that is positive
+    at its crossing gives a negative margin."""
     freq, = _checked(freq)
     loop_gain, = _checked(loop_gain, complex_ok=True)
     if freq.size != loop_gain.size:
         raise MeasureError("frequency and loop gain differ in length")
     _increasing(freq, "frequency")
     magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("the loop gain is below one at the start of the sweep")
-    if abs(np.angle(loop_gain[0])) > np.pi / 2:
-        raise MeasureError("the loop gain starts near 180 degrees, so the feedback is positive at low frequency")
-    ugf = _log_crossing(freq, np.log(magnitude), 0.0)
-    phase = np.unwrap(np.angle(loop_gain))
-    return ugf, float(np.degrees(np.pi + _at(freq, phase, ugf)))
+    above = np.nonzero(magnitude > 1)[0]
+    if above.size == 0:
+        raise MeasureError("the loop gain never reaches one inside the sweep")
+    k = above[-1]
+    if k == freq.size - 1:
+        raise MeasureError("the loop gain is still above one at the top of the sweep")
+
+    # last crossing, on log magnitude against log frequency
+    fraction = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    ugf = float(np.exp(np.log(freq[k]) + fraction * np.log(freq[k + 1] / freq[k])))
+    phase = np.unwrap(np.angle(loop_gain[::-1]))[::-1]
+    at_ugf = phase[k] + fraction * (phase[k + 1] - phase[k])
+    at_ugf -= 2 * np.pi * np.ceil(at_ugf / (2 * np.pi))
+    return ugf, float(np.degrees(np.pi + at_ugf))
 
 
 def worst(values, lowest=True):

@@ -7,10 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+# A stopped analysis, a missing vector or a bad deck line. 'Warning: singular matrix' alone is not here,
+# because gmin or source stepping often recovers from it, and an analysis that then stops says so itself.
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-                   r"^Too (few|many) parameters for subcircuit|singular matrix|doAnalyses: |run simulation\(s\) aborted",
-                   re.M)
+                   r"^Too (few|many) parameters for subcircuit|doAnalyses: |is not available or has zero length|"
+                   r"no such vector", re.M)
 
 
 class SimulationError(RuntimeError):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from kurbiq.measure import (MeasureError, cutoff_and_q, fit_tones, gain_db_at, hd3_dbc, phase_margin, settling_time,
-                            tian_loop_gain, tone_amplitudes, worst)
+from kurbiq.measure import (MeasureError, cutoff_and_q, fit_tones, gain_db_at, hd3_dbc, phase_margin, ring_peaks,
+                            settling_time, tian_loop_gain, tone_amplitudes, worst)
 
 
 def biquad(freq, f0, q, gain=1.0):
@@ -135,12 +135,49 @@ def test_phase_margin_known_answer():
     assert margin == pytest.approx(90 - np.degrees(np.arctan(np.sqrt((np.sqrt(5) - 1) / 2))), abs=0.05)
 
 
-def test_phase_margin_refuses_positive_feedback_and_a_small_loop():
+def test_phase_margin_of_a_double_integrator_loop():
+    # T = K (1 + s/z) / (s^2 (1 + s/p)), crossing at 10 MHz: PM = atan(10) - atan(0.1) = 78.58 deg,
+    # with the phase at 180 degrees below the zero
+    crossing, zero, pole = 10e6, 1e6, 100e6
+
+    def shape(f):
+        return (1 + 1j * f / zero) / ((1j * f) ** 2 * (1 + 1j * f / pole))
+
+    loop = shape(FREQ) / abs(shape(crossing))
+    assert abs(np.angle(loop[0])) > np.radians(170)
+    ugf, margin = phase_margin(FREQ, loop)
+    assert ugf == pytest.approx(crossing, rel=2e-3)
+    assert margin == pytest.approx(np.degrees(np.arctan(10) - np.arctan(0.1)), abs=0.1)
+
+
+def test_phase_margin_reads_the_last_crossing():
+    # a notch below one at 10 kHz comes before the real crossing near 7.9 MHz
+    notch = 1 - 0.9999 * np.exp(-np.log(FREQ / 1e4) ** 2 / 0.01)
+    ugf, margin = phase_margin(FREQ, two_pole(FREQ, 1e4, 1e3, 10e6) * notch)
+    assert ugf == pytest.approx(7.86e6, rel=0.01)
+
+
+def test_phase_margin_of_a_positive_loop_is_negative():
+    loop = two_pole(FREQ, 1e4, 1e3, 10e6)
+    ugf, margin = phase_margin(FREQ, loop)
+    ugf_positive, margin_positive = phase_margin(FREQ, -loop)
+    assert ugf_positive == pytest.approx(ugf)
+    assert margin_positive == pytest.approx(margin - 180, abs=0.01)
+    assert margin_positive < 0
+
+
+def test_phase_margin_refuses_a_small_loop_and_garbled_input():
     loop = two_pole(FREQ, 1e4, 1e3, 10e6)
     with pytest.raises(MeasureError):
-        phase_margin(FREQ, -loop)
-    with pytest.raises(MeasureError):
         phase_margin(FREQ, loop / 1e5)
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ, loop * 1e9)
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ[::-1], loop)
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ, np.where(FREQ > 1e5, np.nan, loop))
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ[:-1], loop)
 
 
 def test_worst_in_both_orders():
@@ -175,3 +212,23 @@ def test_settling_into_an_absolute_band_around_a_given_value():
     assert settle == pytest.approx(1e-6 * np.log(5), rel=5e-3)
     with pytest.raises(MeasureError):
         settling_time(time, signal, 0.0, band=0.010, final=0.30)
+
+
+def test_ring_peaks_of_a_decaying_tone_and_a_clean_step():
+    time = np.linspace(0, 1e-6, 20001)
+    step = 0.02 * (1 - np.exp(-time / 150e-9))
+    # 40 MHz decaying with 50 ns: above 0.2 mV for 50 ns ln(25) = 161 ns, about 6.4 cycles
+    ringing = 0.005 * np.exp(-time / 50e-9) * np.sin(2 * np.pi * 40e6 * time)
+    assert ring_peaks(time, step, 0, 300e-9, 2e-4) == 0
+    assert 5 <= ring_peaks(time, step + ringing, 0, 300e-9, 2e-4) <= 7
+    assert ring_peaks(time, -(step + ringing), 0, 300e-9, 2e-4) == ring_peaks(time, step + ringing, 0, 300e-9, 2e-4)
+
+
+def test_ring_peaks_refuses_garbled_input():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        ring_peaks(time, np.sin(time), 0, 1e-6, 0)
+    with pytest.raises(MeasureError):
+        ring_peaks(time[::-1], np.sin(time), 0, 1e-6, 1e-3)
+    with pytest.raises(MeasureError):
+        ring_peaks(time, np.sin(time), 2e-6, 3e-6, 1e-3)
