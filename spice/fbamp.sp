@@ -58,15 +58,17 @@ xoutn gate drvn vss vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u p
 * cascode miller compensation into the low-impedance cascode sources
 * the 40k in series adds a zero near 20 MHz, worth about 20 degrees of phase margin
 xccp top1 zp cap_cmim w=11u l=11u
-xrzp zp gate vss rppd w=0.5u l=80u
+* zero resistors as drawn, six stripes of the PCell giving the same 80u of model length
+xrzp zp gate vss rppd w=0.5u l=12.725u b=5
 xccn fold1 zn cap_cmim w=11u l=11u
-xrzn zn gate vss rppd w=0.5u l=80u
+xrzn zn gate vss rppd w=0.5u l=12.725u b=5
 
 * feedback network, G = 1 + RfB/RfA = 3, RfA 250k
 * the switch opens the vctl path while disabled
 xswctl vctl en ctl vss sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrfa ctl minus vss rhigh w=0.5u l=77.1u
-xrfb minus gate vss rhigh w=0.5u l=154.3u
+* written as drawn in stripes of 12.3u, keeping 77.1u and 154.3u of model length
+xrfa ctl minus vss rhigh w=0.5u l=12.285u b=5
+xrfb minus gate vss rhigh w=0.5u l=12.24u b=11
 * capacitive divider in about the inverse ratio, sized so that the gate follows sense flat to 10 MHz
 * without it the input capacitance at minus puts a pole near 6 MHz in the loop
 xcfb gate minus cap_cmim w=10u l=10u
@@ -83,11 +85,6 @@ xoffdp drvp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 xoffdn drvn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xoffgt gate enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wire loads
-xcmin minus vss cparasitic c=5f
-xcsense sense vss cparasitic c=5f
-xcdrvp drvp vss cparasitic c=4f
-xcdrvn drvn vss cparasitic c=4f
-xcgate gate vss cparasitic c=10f
+* wire loads come from the extracted layout
 
 .ends fbamp
