@@ -40,6 +40,14 @@ def main():
             figures[f"out_{label}_mvpp"] = 2e3 * amplitude
         figures["hd3_dbc"] = worst([figures["hd3_low_dbc"], figures["hd3_tuned_dbc"], figures["hd3_high_dbc"]],
                                    lowest=False)
+
+        # input common mode at both ends of its tolerance, at the trimmed setting
+        for label, common_mode in (("cm_low", fixture.INPUT_CM - fixture.INPUT_CM_TOLERANCE),
+                                   ("cm_high", fixture.INPUT_CM + fixture.INPUT_CM_TOLERANCE)):
+            session.alter(vicm=common_mode)
+            figures[f"hd3_{label}_dbc"], amplitude = distortion(session, code, vctl)
+            figures[f"out_{label}_mvpp"] = 2e3 * amplitude
+        figures["hd3_cm_dbc"] = worst([figures["hd3_cm_low_dbc"], figures["hd3_cm_high_dbc"]], lowest=False)
     except (SimulationError, MeasureError, trim.TrimError) as error:
         print(f"hd3 failed: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ import sys
 
 from kurbiq import fixture, trim
 from kurbiq.ngspice import Session, SimulationError, signoff_environment
-from kurbiq.measure import MeasureError
+from kurbiq.measure import MeasureError, worst
 
 
 def main():
@@ -17,9 +17,24 @@ def main():
                    "q": q, "q_err_pct": 100 * abs(q / fixture.Q_TARGET - 1)}
         session.alter(code=code, vctl_set=vctl)
         figures.update(trim.operating_point(session))
-        spans = trim.spans(trim.measurer(session))
+
+        # input common mode at both ends of its tolerance, without a new trim
+        errors = []
+        for label, common_mode in (("low", fixture.INPUT_CM - fixture.INPUT_CM_TOLERANCE),
+                                   ("high", fixture.INPUT_CM + fixture.INPUT_CM_TOLERANCE)):
+            session.alter(vicm=common_mode)
+            shifted, shifted_q = trim.response(session, code, vctl)
+            figures[f"fc_cm_{label}_mhz"] = shifted / 1e6
+            figures[f"q_cm_{label}"] = shifted_q
+            errors.append(100 * abs(shifted / fixture.TARGET_HZ - 1))
+        figures["fc_err_cm_pct"] = worst(errors, lowest=False)
+        session.alter(vicm=fixture.INPUT_CM)
+
+        found = trim.cutoffs(trim.measurer(session))
+        spans = trim.spans(found)
         figures["span_min_pct"] = min(spans.values())
         figures["span_min_code"] = min(spans, key=spans.get)
+        figures["cover_above_pct"], figures["cover_below_pct"] = trim.coverage(found)
     except (SimulationError, MeasureError, trim.TrimError) as error:
         print(f"tune failed: {error}", file=sys.stderr)
         return 1

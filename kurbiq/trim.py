@@ -96,17 +96,30 @@ def trim(measure, target=fixture.TARGET_HZ, log=print):
     return (code, vctl, *tried[vctl])
 
 
-def spans(measure):
-    """(fc_max - fc_min) / fc_max over the vctl range, for every coarse code, in percent."""
+def cutoffs(measure):
+    """(fc at the low end of vctl, fc at the high end) for every coarse code."""
     low, high = fixture.VCTL_RANGE
-    found = {}
-    for code in fixture.CODES:
-        fast = measure(code, low)[0]
-        slow = measure(code, high)[0]
+    return {code: (measure(code, low)[0], measure(code, high)[0]) for code in fixture.CODES}
+
+
+def spans(found):
+    """(fc_max - fc_min) / fc_max over the vctl range, for every coarse code, in percent."""
+    result = {}
+    for code, (fast, slow) in found.items():
         if fast <= slow:
             raise MeasureError(f"code {code}: the cutoff does not fall as vctl rises ({fast:g} to {slow:g} Hz)")
-        found[code] = 100 * (fast - slow) / fast
-    return found
+        result[code] = 100 * (fast - slow) / fast
+    return result
+
+
+def coverage(found, target=fixture.TARGET_HZ):
+    """How far the fastest setting lies above the target and the slowest below it, in percent.
+
+    The fastest setting is the lowest code at the low end of vctl, the slowest the highest code at the
+    high end; a negative figure means that the target is out of reach on that side."""
+    fastest = found[min(found)][0]
+    slowest = found[max(found)][1]
+    return 100 * (fastest / target - 1), 100 * (1 - slowest / target)
 
 
 def operating_point(session):

@@ -41,11 +41,21 @@ def test_least_span_in_either_order(order):
     def measure(code, vctl):
         span = 0.25 + 0.01 * (code if order > 0 else 15 - code)
         return (1e6, 0.7) if vctl < 0.3 else (1e6 * (1 - span), 0.7)
-    spans = trim.spans(measure)
+    spans = trim.spans(trim.cutoffs(measure))
     assert min(spans.values()) == pytest.approx(25.0)
     assert min(spans, key=spans.get) == (0 if order > 0 else 15)
 
 
 def test_span_refuses_a_control_that_works_backwards():
     with pytest.raises(trim.MeasureError):
-        trim.spans(model(1e6, slope=+0.3))
+        trim.spans(trim.cutoffs(model(1e6, slope=+0.3)))
+
+
+def test_coverage_of_the_coarse_range():
+    # fc = 1.2 MHz 31/(24 + code) (1 - 0.3 (vctl - 0.1) / 0.4): code 0 at 0.10 V gives 1.55 MHz,
+    # code 15 at 0.50 V gives 0.668 MHz
+    above, below = trim.coverage(trim.cutoffs(model(1.2e6)))
+    assert above == pytest.approx(100 * (1.2 * 31 / 24 - 1))
+    assert below == pytest.approx(100 * (1 - 1.2 * 31 / 39 * 0.7))
+    above, below = trim.coverage(trim.cutoffs(model(0.7e6)))
+    assert above < 0 < below
