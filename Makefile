@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/kurbiq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := main tune noise hd3 wake ota_loop fbamp_loop startup ac
 
 .PHONY: all netlists layout characterise test pytest signoff seq_tb clean
@@ -24,7 +25,7 @@ build/wakeseq/wakeseq.json: rtl/wakeseq.sv flow/synth.tcl
 	TMPDIR=/tmp OUT=build/wakeseq LIBERTY=$(LIBERTY) yosys -q -c flow/synth.tcl
 
 spice/wakeseq.sp: build/wakeseq/wakeseq.json kurbiq/netlist.py
-	$(PYTHON) -m kurbiq.netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top wakeseq --source rtl/wakeseq.sv
+	$(PYTHON) -m kurbiq.netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top wakeseq --source rtl/wakeseq.sv --wire-ff 2
 
 seq_tb: build/seq/seq_tb.vvp
 	vvp -n build/seq/seq_tb.vvp | grep -v '\$$finish'
@@ -39,10 +40,10 @@ characterise: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: netlists layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

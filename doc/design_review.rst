@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before design work, on the specification and the plan alone, by reading and
-hand calculation. A second reading of the plan added case 9. The table keeps each fault with its
+hand calculation. A second reading of the plan added case 9. Cases 10 to 14 come from a review of the
+first landed circuit and of its CI run. The table keeps each fault with its
 failing case, its severity, the fix in the design and the test or run that covers it.
 
 .. list-table::
@@ -71,4 +72,44 @@ failing case, its severity, the fix in the design and the test or run that cover
      - cutoff and span rows
      - The input common mode is specified as 0.40 V +/- 5 mV, held by the driving stage, with the trim
        made at the operating common mode.
-     - Not covered yet: ``tune`` and ``hd3`` at both ends of the tolerance are open items.
+     - ``tune`` fc_err_cm_pct and ``hd3`` hd3_cm_dbc, rows cutoff_error_input_cm and hd3_input_cm, at
+       every corner; ``tune`` at the seven crossings (``doc/crossings.rst``).
+   * - 10
+     - No phase margin was read. The loop was broken at the output stage's drains, which also opens the
+       Miller loop, and the two-integrator loop holds the low-frequency phase near 180 degrees, which
+       the margin code refused as positive feedback.
+     - stability rows
+     - Each OTA is broken at its output pins (common mode at its outputs with the sense resistors on the
+       load side), each fbamp behind its Miller branches, and the margin is read at the last unity
+       crossing against -180 degrees, unwrapped from the top of the sweep. The output-stage figure is
+       printed beside it.
+     - ``tests/test_measure.py`` (two-pole loop, double integrator, a positive loop that reads
+       negative); ``ota_loop`` and ``fbamp_loop`` at every corner; ``ota_loop`` ring_peaks after a
+       20 mV step; ``fbamp_block`` on the drawn fbamp.
+   * - 11
+     - 'Warning: singular matrix' at ``xbias.vb_z`` at ff_hot voided the trim benches, although gmin
+       stepping recovered. The node does not float: it is tied to ``vb_o`` by the 10 kOhm nulling
+       resistor and carries only the Miller capacitor's current.
+     - rows 1 to 4 at one corner
+     - The session fails only on a stopped analysis, a missing vector or a value that is not finite.
+     - ``tests/test_ngspice.py`` (a deck that warns and completes, a deck whose operating point stops,
+       a missing vector); ``tune``, ``noise`` and ``hd3`` at ff_hot.
+   * - 12
+     - ``wake`` at tt and ``main`` at ss_cold stopped with 'timestep too small' on a clock edge.
+     - active current and main rows
+     - The kit's tie-high cell, whose inner node is held only by leakage, is gone from the sequencer:
+       the first synchroniser stage samples ``clear_n``. No simulator option is used.
+     - ``wake`` and ``main`` at all four corners in CI; ``seq_tb``.
+   * - 13
+     - The trim landed at the ends of the coarse range at ss_hot and ff_hot.
+     - cutoff row
+     - ``tune`` prints how far code 0 at 0.10 V lies above 1.00 MHz and code 15 at 0.50 V below it, as
+       rows of at least 5%.
+     - rows coarse_cover_above and coarse_cover_below at every corner; ``tune`` at the seven crossings
+       (at least 13% on each side, ``doc/crossings.rst``).
+   * - 14
+     - Mt's gate drive is 2 (vcm - vctl), so the input common mode moves the cutoff by about 0.8% for
+       5 mV.
+     - cutoff row
+     - The tolerance of 0.40 V +/- 5 mV is kept and shown without a new trim.
+     - rows cutoff_error_input_cm and hd3_input_cm at every corner; ``tune`` at the crossings.

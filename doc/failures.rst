@@ -91,3 +91,27 @@ Trim landing in weak inversion
    With G = 3 the tuning transistors are off above ``vctl`` of about 0.25 V at tt, so the first trim
    search, which chose the coarse code at ``vctl`` = 0.30 V, landed at 0.27 V with Mt barely conducting.
    The search now starts from 0.17 V, the point where Ron = Rp at about 0.1 V of overdrive.
+
+Loop margins refused in the filter
+   The first loop bench broke each amplifier at its output-stage drains, which also opens its Miller
+   loop, and refused any loop whose gain starts near 180 degrees. The two-integrator loop of the filter
+   holds the low-frequency phase there, so no margin was read. Each OTA is now broken at its output pins
+   and each fbamp behind its Miller branches, and the margin is read at the last unity crossing against
+   -180 degrees (``ota_loop``, ``fbamp_loop``). The output-stage return ratio is still printed beside it.
+
+Common-mode loop missed at the pins
+   Broken at the pins with the common-mode sense on the amplifier side, the common-mode return ratio of
+   OTA1 is 0.015 at every frequency at tt, because the common-mode feedback closes inside the amplifier.
+   The common-mode figure is taken at a break inside the output, with Cc on the amplifier side and the
+   sense resistors on the load side. The differential figure at that break equals the one at the pins
+   (74.8 degrees for OTA1 at tt in both), as it must, since the sense carries no differential signal.
+
+Transient stops on clock edges
+   ``wake`` at tt and ``main`` at ss_cold stopped with 'timestep too small' on a clock edge, naming the
+   bench node ``bref``. The named node moved to ``ibias_m`` when the reference feed was replaced, linear
+   resistors in place of every rppd and rhigh stopped at the same instant, and neither a 1 TOhm shunt on
+   every node, trapezoidal integration, a smaller maximum step nor the KLU solver held at every corner.
+   The sequencer's synchroniser took its constant 1 from the kit's tie-high cell, whose inner node is
+   held only by leakage. With that cell replaced by a wire the stopping deck ran on. The first
+   synchroniser stage now samples ``clear_n``, which is the same while the clear is released, and the
+   gate netlist holds no tie cell.

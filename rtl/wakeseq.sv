@@ -19,10 +19,11 @@ module wakeseq (
     logic [4:0] count;
     logic       awake;
 
-    // wake synchroniser
+    // wake synchroniser; its first stage samples clear_n rather than a constant, which is the same
+    // while the clear is released and leaves no tie cell, whose leakage-held node stalls ngspice
     always_ff @(posedge clk or negedge clear_n)
         if (!clear_n) sync <= 2'b00;
-        else          sync <= {sync[0], 1'b1};
+        else          sync <= {sync[0], clear_n};
 
     assign awake   = sync[1];
     assign bias_en = awake;

@@ -47,3 +47,10 @@ def test_damaged_netlists_fail(damage):
 def test_an_empty_library_fails():
     with pytest.raises(NetlistError):
         cell_ports("* nothing here\n")
+
+
+def test_wire_loads_on_signal_nets_only():
+    lines = write_subckt(CASE, "pair", cell_ports(LIBRARY), wire_ff=1.5).splitlines()
+    loads = [line for line in lines if "cparasitic" in line]
+    assert sorted(line.split()[1] for line in loads) == ["a", "n4", "y"]
+    assert all(line.endswith("vss cparasitic c=1.5f") for line in loads)
