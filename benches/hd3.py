@@ -13,17 +13,17 @@ PERIODS = 4
 MEASURED_PERIODS = 2
 
 
-def distortion(session, code, vctl):
-    """HD3 with the input scaled once so that the output fundamental is 600 mVpp differential."""
-    drive = OUTPUT_PEAK
-    for _ in range(2):
+def distortion(session, code, vctl, drive=OUTPUT_PEAK, runs=2):
+    """HD3, with the input rescaled after each run but the last so that the output fundamental is
+    600 mVpp differential; returns HD3, the output amplitude and the drive that the next run would take."""
+    for _ in range(runs):
         session.alter(code=code, vctl_set=vctl, vin_tone=drive, vin_ac=0)
         session.command("save outp outn", f"tran 4n {PERIODS / TONE_HZ:.6g} 0 4n")
         data = session.table("tran", "v(outp,outn)")
         time, signal = data[:, 0], data[:, 1]
         fundamental = tone_amplitudes(time, signal, TONE_HZ, 3, MEASURED_PERIODS)[0]
         drive *= OUTPUT_PEAK / fundamental
-    return hd3_dbc(time, signal, TONE_HZ, MEASURED_PERIODS), fundamental
+    return hd3_dbc(time, signal, TONE_HZ, MEASURED_PERIODS), fundamental, drive
 
 
 def main():
@@ -35,17 +35,19 @@ def main():
         figures = {"code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6}
         figures.update(trim.operating_point(session))
         low, high = fixture.VCTL_RANGE
+        drives = {}
         for label, setting in (("low", low), ("tuned", vctl), ("high", high)):
-            figures[f"hd3_{label}_dbc"], amplitude = distortion(session, code, setting)
+            figures[f"hd3_{label}_dbc"], amplitude, drives[label] = distortion(session, code, setting)
             figures[f"out_{label}_mvpp"] = 2e3 * amplitude
         figures["hd3_dbc"] = worst([figures["hd3_low_dbc"], figures["hd3_tuned_dbc"], figures["hd3_high_dbc"]],
                                    lowest=False)
 
-        # input common mode at both ends of its tolerance, at the trimmed setting
+        # input common mode at both ends of its tolerance, at the trimmed setting; the gain hardly
+        # moves, so one run at the trimmed drive does
         for label, common_mode in (("cm_low", fixture.INPUT_CM - fixture.INPUT_CM_TOLERANCE),
                                    ("cm_high", fixture.INPUT_CM + fixture.INPUT_CM_TOLERANCE)):
             session.alter(vicm=common_mode)
-            figures[f"hd3_{label}_dbc"], amplitude = distortion(session, code, vctl)
+            figures[f"hd3_{label}_dbc"], amplitude, _ = distortion(session, code, vctl, drives["tuned"], runs=1)
             figures[f"out_{label}_mvpp"] = 2e3 * amplitude
         figures["hd3_cm_dbc"] = worst([figures["hd3_cm_low_dbc"], figures["hd3_cm_high_dbc"]], lowest=False)
     except (SimulationError, MeasureError, trim.TrimError) as error:

@@ -30,32 +30,35 @@ small sequencer.
 
 ## Results
 
-All figures come from the schematic (junction areas and estimated wire loads, no extraction), from
-`signoff sim signoff/kurbiq.toml BENCH --corner tt` at tt (1.2 V, 27 C). The corners are run by
-`signoff run`; its table is in `build/signoff/kurbiq/spec/table.md` after a run.
+RESULTS_TABLE
 
-| Row | Limit | tt | Bench |
+## Drawn cells
+
+`rbank` and `fbamp` are drawn by `layout/core.py` (run with `$PYTHON_EXE`, or `make layout`) from the kit's
+PCells into `build/layout/`. Each is signed off alone as a block of kind `analog` (`signoff/rbank.toml`,
+`signoff/fbamp.toml`): zero DRC errors, an LVS match and a capacitance-only extraction, on which the
+bank's HD3 (`bank`) and the feedback amplifier's loop (`fbamp_block`) are simulated. The pictures are
+written by `layout/picture.py`.
+
+| Cell | Size | Area | Picture |
 |---|---|---|---|
-| cutoff error after trim | 2% | 0.0004% (code 7, vctl 0.169 V) | `tune` |
-| Q error | 5% | 0.06% | `tune` |
-| least control span over 16 codes | 20% | 27.8% | `tune` |
-| input-referred noise, 10 kHz to 1 MHz | 70 uV (stretch 50) | 41.5 uV | `noise` |
-| HD3, 200 kHz, 600 mVpp | -55 dBc | -83.8 dBc | `hd3` |
-| power-down current | 5 uA (ff_hot) | 0.64 uA | `wake` |
-| active current | 2.0 mA | 1.06 mA (10 ns step run) | `wake` |
-| gain at 100 kHz after wake-up | +/-0.3 dB | -0.016 dB | `main` |
-| rejection at 5 MHz | 20 dB | 27.7 dB | `main` |
-| Q over ten mismatch samples | 5% | 1.07% worst | `ac` |
-| CM settling after amp enable | 3 us | 1.20 us | `startup` |
-| sequencer bench | 0 failures | 0 failures, 0 unknown outputs | `seq_tb` |
+| `rbank` | 201.31 x 86.26 um | 17,364 um^2 | `doc/rbank_layout.png` |
+| `fbamp` | 55.2 x 117.6 um | 6,492 um^2 | `doc/fbamp_layout.png` |
 
-Rows still open, with their reasons, are listed in `signoff/pending`.
+In `rbank` the p and n halves of every branch sit side by side in one orientation, the rppd of a
+branch are equal segments with a dummy at each end, and the linearising rhigh units of both halves
+alternate. In `fbamp` the input pair, its folding sinks and the top mirror are each in common centroid.
 
 ## Use
 
 `make` builds the sequencer's gate netlist and characterises the filter at tt with every bench.
-`make test` is what CI runs (`.ci/run` installs the packages first): pytest, then
-`signoff run signoff/kurbiq.toml` over every corner, then the open items.
+`make test` is what CI runs (`.ci/run` installs the packages first): the gate netlist, the drawn
+cells, pytest, then `signoff run` on every configuration in `signoff/` (`fbamp`, `kurbiq`, `rbank`)
+over its corners, then the open items.
+
+Two records are too long for CI and are run by hand: `make crossings` runs each block's shortest
+testbench and the trim at the crossing corners (`doc/crossings.rst`), and `make mismatch` runs the
+`ac` bench over 30 seeds at tt and ss_cold (`doc/mismatch.rst`).
 
 The project needs `signoff`, the sign-off tool installed on the machine, besides ngspice, Yosys,
 Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS
