@@ -97,9 +97,13 @@ failing case, its severity, the fix in the design and the test or run that cover
    * - 12
      - ``wake`` at tt and ``main`` at ss_cold stopped with 'timestep too small' on a clock edge.
      - active current and main rows
-     - The kit's tie-high cell, whose inner node is held only by leakage, is gone from the sequencer:
-       the first synchroniser stage samples ``clear_n``. No simulator option is used.
-     - ``wake`` and ``main`` at all four corners in CI; ``seq_tb``.
+     - Every stop fell 0.3 to 0.35 of the way through a 1 ns source edge, where an ideal source drove a
+       kit buffer's input through its threshold. The buffers are now driven through 1 kOhm, and the
+       kit's tie-high cell, whose inner node is held only by leakage, is gone from the sequencer (the
+       first synchroniser stage samples ``clear_n``). No simulator option is used. Both runs still stop
+       the same way at ff_hot, which is open.
+     - ``wake`` and ``main`` at all four corners in CI (tt, ss_cold and ss_hot run; ff_hot listed in
+       ``signoff/pending``); ``seq_tb``.
    * - 13
      - The trim landed at the ends of the coarse range at ss_hot and ff_hot.
      - cutoff row

@@ -110,8 +110,12 @@ Transient stops on clock edges
    ``wake`` at tt and ``main`` at ss_cold stopped with 'timestep too small' on a clock edge, naming the
    bench node ``bref``. The named node moved to ``ibias_m`` when the reference feed was replaced, linear
    resistors in place of every rppd and rhigh stopped at the same instant, and neither a 1 TOhm shunt on
-   every node, trapezoidal integration, a smaller maximum step nor the KLU solver held at every corner.
-   The sequencer's synchroniser took its constant 1 from the kit's tie-high cell, whose inner node is
-   held only by leakage. With that cell replaced by a wire the stopping deck ran on. The first
-   synchroniser stage now samples ``clear_n``, which is the same while the clear is released, and the
-   gate netlist holds no tie cell.
+   every node, trapezoidal integration, a smaller maximum step, a looser reltol (which let the
+   sequencer count wrongly) nor the KLU solver held at every corner. Every stop fell 0.3 to 0.35 of the
+   way through a source edge (at 3.5 ns of a 10 ns edge as at 0.3 ns of a 1 ns one), where an ideal
+   source drove a kit buffer's input through its threshold. The buffers are now fed through 1 kOhm,
+   which runs both benches at tt, ss_cold and ss_hot. The sequencer's tie-high cell, whose inner node is
+   held only by leakage, was removed as well: its first synchroniser stage samples ``clear_n``, which is
+   the same while the clear is released. Both benches still stop on a clock edge at ff_hot. Where both
+   versions ran, the figures did not move (``wake`` at ss_cold 3.3316 and 3.3315 us, active current
+   1.0558 mA at tt in both, ``main`` gain -0.0159 dB at tt in both).
