@@ -32,7 +32,8 @@ small sequencer.
 
 Worst figure over the corners (tt, ss_cold, ss_hot, ff_hot), from `signoff run signoff/kurbiq.toml`
 on commit 39812be, except the `wake` and `main` rows, which come from `signoff sim signoff/kurbiq.toml
-wake main` on commit 3898326 (the sequencer's buffers fed through 1 kOhm). The filter runs the drawn
+wake main` on commit 3898326 (the sequencer's buffers fed through 1 kOhm), and the `hd3` rows, which
+come from the CI run of commit 3b2eaba. The filter runs the drawn
 `fbamp` extracted and every other block as schematic (junction areas and estimated wire loads); the
 extracted `rbank` is left out of the filter for the reason in `signoff/pending`. The last two rows come
 from the drawn blocks' own configurations, on their extracted netlists. CI's own run is the one that
@@ -44,7 +45,7 @@ counts; its table is in `build/signoff/NAME/spec/table.md`.
 | Q error | 5% | 1.14% | ss_hot | `tune` |
 | least control span over 16 codes | 20% | 25.3% | ss_hot | `tune` |
 | input-referred noise, 10 kHz to 1 MHz | 70 uV (stretch 50) | 49.3 uV | ss_hot | `noise` |
-| HD3, 200 kHz, 600 mVpp | -55 dBc | -72.4 dBc (ss_cold not finished in that run) | ss_hot | `hd3` |
+| HD3, 200 kHz, 600 mVpp | -55 dBc | -66.9 dBc | ss_cold | `hd3` |
 | wake-up to 1% | 10 us | 3.33 us | ss_cold | `wake` |
 | power-down current | 5 uA | not measured, the run stops (2.05 uA in an earlier run) | ff_hot | `wake` |
 | active current | 2.0 mA | 1.056 mA | tt | `wake` |
@@ -58,12 +59,12 @@ counts; its table is in `build/signoff/NAME/spec/table.md`.
 | Q over ten mismatch samples | 5% | 0.75% | tt | `ac` |
 | output offset, 3 sigma of ten samples | quoted | 3.3 mV | tt | `ac` |
 | cutoff error, input CM 0.395 and 0.405 V | 2% | 1.23% | ss_cold | `tune` |
-| HD3, input CM 0.395 and 0.405 V | -55 dBc | not yet measured at every corner | | `hd3` |
+| HD3, input CM 0.395 and 0.405 V | -55 dBc | -67.2 dBc | ss_cold | `hd3` |
 | coarse range above 1.00 MHz (code 0, 0.10 V) | 5% | 9.7% | ss_hot | `tune` |
 | coarse range below 1.00 MHz (code 15, 0.50 V) | 5% | 24.6% | ff_hot | `tune` |
 | sequencer bench | 0 failures | 0 failures, 0 unknown outputs | | `seq_tb` |
 | bank HD3, extracted `rbank` with its fbamps | -55 dBc | -65.2 dBc | ss_cold | `bank` |
-| fbamp alone, extracted, on a 10 kOhm bank side | 55 deg | 58.1 deg | ff_hot | `fbamp_block` |
+| fbamp alone, extracted, on an extracted 10 kOhm bank side | 55 deg | 57.7 deg | ff_hot | `fbamp_block` |
 
 Rows still open, with their reasons, are listed in `signoff/pending`.
 
