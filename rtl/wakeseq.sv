@@ -20,7 +20,7 @@ module wakeseq (
     logic       awake;
 
     // wake synchroniser; its first stage samples clear_n rather than a constant, which is the same
-    // while the clear is released and leaves no tie cell, whose leakage-held node stalls ngspice
+    // while the clear is released and needs no tie cell, whose inner node is held only by leakage
     always_ff @(posedge clk or negedge clear_n)
         if (!clear_n) sync <= 2'b00;
         else          sync <= {sync[0], clear_n};
