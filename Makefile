@@ -7,7 +7,7 @@ CONFIG := signoff/kurbiq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := main tune noise hd3 wake ota_loop fbamp_loop startup ac
 
-.PHONY: all netlists layout characterise test pytest signoff seq_tb clean
+.PHONY: all netlists layout characterise test pytest signoff seq_tb seq_flow datasheet records clean
 
 all: netlists characterise
 
@@ -34,6 +34,10 @@ build/seq/seq_tb.vvp: rtl/wakeseq.sv benches/seq_tb.sv
 	mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ rtl/wakeseq.sv benches/seq_tb.sv
 
+# sequencer through the stock OpenROAD flow, outputs under build/flow
+seq_flow: build/wakeseq/wakeseq.json
+	bash flow/run.sh
+
 characterise: netlists
 	for bench in $(TT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
@@ -49,6 +53,15 @@ test: netlists layout pytest signoff
 
 clean:
 	rm -rf build
+
+# datasheet tables and plots, and the model's records, from a signoff run folder
+RUN ?= build/signoff/kurbiq
+
+datasheet:
+	$(PYTHON) doc/plots.py --run $(RUN)
+
+records:
+	$(PYTHON) doc/records.py --run $(RUN)
 
 # crossing corners and mismatch, outside CI; results under build/crossings and build/mismatch
 BENCHES ?= ota fbamp rbank capbank bias tune

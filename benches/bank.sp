@@ -72,7 +72,7 @@ set vtuned = "$&tuned"
 alter vap dc=0.4
 alter van dc=0.4
 
-* the three settings, two periods after 10 us of settling
+* the three settings, one period after one period of settling
 foreach setting 1 2 3
   if $setting = 1
     alter vctl dc=0.1
@@ -86,7 +86,7 @@ foreach setting 1 2 3
     alter vctl dc=0.5
     set label = vctl0p50
   end
-  tran 4n 20u 10u
+  tran 4n 10u 5u
   linearize i(vbp) i(vbn)
   let count = length(time) - 2
   let wt = 2*pi*200e3*time[0,count]

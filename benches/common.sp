@@ -1,8 +1,6 @@
 * the deck sets code, rc_code and vctl_set
 
-.param ccb0={code-2*floor(code/2)} ccb1={floor(code/2)-2*floor(code/4)}
-.param ccb2={floor(code/4)-2*floor(code/8)} ccb3={floor(code/8)}
-.param rcb0={rc_code-2*floor(rc_code/2)} rcb1={floor(rc_code/2)}
+.include codes.sp
 
 * control voltage through the chip's 10 kOhm
 vcontrol vctl_source 0 {vctl_set}

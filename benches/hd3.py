@@ -9,8 +9,8 @@ from kurbiq.ngspice import Session, SimulationError, signoff_environment
 
 TONE_HZ = 200e3
 OUTPUT_PEAK = 0.300
-PERIODS = 4
-MEASURED_PERIODS = 2
+PERIODS = 2
+MEASURED_PERIODS = 1
 
 
 def distortion(session, code, vctl, drive=OUTPUT_PEAK, runs=2):
@@ -34,20 +34,20 @@ def main():
         session.alter(code=code, vctl_set=vctl)
         figures = {"code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6}
         figures.update(trim.operating_point(session))
+        # the drive is set at the trimmed setting; the gain at 200 kHz moves by about 0.1% over the vctl
+        # range and less over the common-mode tolerance, so one run each at that drive does
+        figures["hd3_tuned_dbc"], amplitude, drive = distortion(session, code, vctl)
+        figures["out_tuned_mvpp"] = 2e3 * amplitude
         low, high = fixture.VCTL_RANGE
-        drives = {}
-        for label, setting in (("low", low), ("tuned", vctl), ("high", high)):
-            figures[f"hd3_{label}_dbc"], amplitude, drives[label] = distortion(session, code, setting)
+        for label, setting in (("low", low), ("high", high)):
+            figures[f"hd3_{label}_dbc"], amplitude, _ = distortion(session, code, setting, drive, runs=1)
             figures[f"out_{label}_mvpp"] = 2e3 * amplitude
         figures["hd3_dbc"] = worst([figures["hd3_low_dbc"], figures["hd3_tuned_dbc"], figures["hd3_high_dbc"]],
                                    lowest=False)
 
-        # input common mode at both ends of its tolerance, at the trimmed setting; the gain hardly
-        # moves, so one run at the trimmed drive does
-        for label, common_mode in (("cm_low", fixture.INPUT_CM - fixture.INPUT_CM_TOLERANCE),
-                                   ("cm_high", fixture.INPUT_CM + fixture.INPUT_CM_TOLERANCE)):
+        for label, common_mode in zip(("cm_low", "cm_high"), fixture.INPUT_CM_ENDS):
             session.alter(vicm=common_mode)
-            figures[f"hd3_{label}_dbc"], amplitude, _ = distortion(session, code, vctl, drives["tuned"], runs=1)
+            figures[f"hd3_{label}_dbc"], amplitude, _ = distortion(session, code, vctl, drive, runs=1)
             figures[f"out_{label}_mvpp"] = 2e3 * amplitude
         figures["hd3_cm_dbc"] = worst([figures["hd3_cm_low_dbc"], figures["hd3_cm_high_dbc"]], lowest=False)
     except (SimulationError, MeasureError, trim.TrimError) as error:

@@ -17,11 +17,11 @@ def main():
                    "q": q, "q_err_pct": 100 * abs(q / fixture.Q_TARGET - 1)}
         session.alter(code=code, vctl_set=vctl)
         figures.update(trim.operating_point(session))
+        session.ac("trimmed", "v(outp,outn)")
 
         # input common mode at both ends of its tolerance, without a new trim
         errors = []
-        for label, common_mode in (("low", fixture.INPUT_CM - fixture.INPUT_CM_TOLERANCE),
-                                   ("high", fixture.INPUT_CM + fixture.INPUT_CM_TOLERANCE)):
+        for label, common_mode in zip(("low", "high"), fixture.INPUT_CM_ENDS):
             session.alter(vicm=common_mode)
             shifted, shifted_q = trim.response(session, code, vctl)
             figures[f"fc_cm_{label}_mhz"] = shifted / 1e6
@@ -31,6 +31,7 @@ def main():
         session.alter(vicm=fixture.INPUT_CM)
 
         found = trim.cutoffs(trim.measurer(session))
+        trim.write_cutoffs(session.folder / "cutoffs.txt", found)
         spans = trim.spans(found)
         figures["span_min_pct"] = min(spans.values())
         figures["span_min_code"] = min(spans, key=spans.get)

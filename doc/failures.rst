@@ -119,3 +119,13 @@ Transient stops on clock edges
    the same while the clear is released. Both benches still stop on a clock edge at ff_hot. Where both
    versions ran, the figures did not move (``wake`` at ss_cold 3.3316 and 3.3315 us, active current
    1.0558 mA at tt in both, ``main`` gain -0.0159 dB at tt in both).
+
+Model off by 2.7% at ss_cold
+   The model's first cut put the bank it characterises at the bias block's ``vcm`` (0.400 V at every
+   corner) and agreed with the transistors within 1.6% at tt but only within 2.72% at ss_cold, where
+   the cutoff is steepest against ``vctl``. In the filter the OTAs' common-mode loops hold their outputs
+   at 0.409 V at ss_cold, and the fbamp's gain of 3 on the sense tap turns those 9 mV into about 18 mV
+   of extra Mt gate drive. The ``drive`` block deck now holds both ends of the bank at the output
+   common mode that the ``ota`` block deck reads, and the model takes its Mt source there; the
+   disagreement at ss_cold fell to 0.42% (``signoff sim signoff/kurbiq.toml model --corner ss_cold``,
+   schematic).
