@@ -7,7 +7,6 @@ from kurbiq import fixture, trim
 from kurbiq.measure import MeasureError, hd3_dbc, tone_amplitudes, worst
 from kurbiq.ngspice import Session, SimulationError, signoff_environment
 
-TONE_HZ = 200e3
 OUTPUT_PEAK = 0.300
 PERIODS = 2
 MEASURED_PERIODS = 1
@@ -17,13 +16,13 @@ def distortion(session, code, vctl, drive=OUTPUT_PEAK, runs=2):
     """HD3, with the input rescaled after each run but the last so that the output fundamental is
     600 mVpp differential; returns HD3, the output amplitude and the drive that the next run would take."""
     for _ in range(runs):
-        session.alter(code=code, vctl_set=vctl, vin_tone=drive, vin_ac=0)
-        session.command("save outp outn", f"tran 4n {PERIODS / TONE_HZ:.6g} 0 4n")
+        fixture.move(session, code=code, vctl=vctl, tone=drive)
+        session.command("save outp outn", f"tran 4n {PERIODS / fixture.TONE_HZ:.6g} 0 4n")
         data = session.table("tran", "v(outp,outn)")
         time, signal = data[:, 0], data[:, 1]
-        fundamental = tone_amplitudes(time, signal, TONE_HZ, 3, MEASURED_PERIODS)[0]
+        fundamental = tone_amplitudes(time, signal, fixture.TONE_HZ, 3, MEASURED_PERIODS)[0]
         drive *= OUTPUT_PEAK / fundamental
-    return hd3_dbc(time, signal, TONE_HZ, MEASURED_PERIODS), fundamental, drive
+    return hd3_dbc(time, signal, fixture.TONE_HZ, MEASURED_PERIODS), fundamental, drive
 
 
 def main():
@@ -31,7 +30,7 @@ def main():
     session = Session(fixture.biquad_deck("kurbiq hd3 bench", header, netlist), folder)
     try:
         code, vctl, cutoff, q = trim.trim(trim.measurer(session))
-        session.alter(code=code, vctl_set=vctl)
+        fixture.move(session, code=code, vctl=vctl)
         figures = {"code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6}
         figures.update(trim.operating_point(session))
         # the drive is set at the trimmed setting; the gain at 200 kHz moves by about 0.1% over the vctl
@@ -46,7 +45,7 @@ def main():
                                    lowest=False)
 
         for label, common_mode in zip(("cm_low", "cm_high"), fixture.INPUT_CM_ENDS):
-            session.alter(vicm=common_mode)
+            fixture.move(session, vicm=common_mode)
             figures[f"hd3_{label}_dbc"], amplitude, _ = distortion(session, code, vctl, drive, runs=1)
             figures[f"out_{label}_mvpp"] = 2e3 * amplitude
         figures["hd3_cm_dbc"] = worst([figures["hd3_cm_low_dbc"], figures["hd3_cm_high_dbc"]], lowest=False)

@@ -12,7 +12,7 @@ def main():
     session = Session(fixture.biquad_deck("kurbiq noise bench", header, netlist), folder)
     try:
         code, vctl, cutoff, q = trim.trim(trim.measurer(session))
-        session.alter(code=code, vctl_set=vctl)
+        fixture.move(session, code=code, vctl=vctl)
         figures = {"code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6}
         figures.update(trim.operating_point(session))
         session.command("noise v(outp,outn) vinp dec 40 10k 1meg 1")

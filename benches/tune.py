@@ -15,20 +15,20 @@ def main():
         figures = {"code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6,
                    "fc_err_pct": 100 * abs(cutoff / fixture.TARGET_HZ - 1),
                    "q": q, "q_err_pct": 100 * abs(q / fixture.Q_TARGET - 1)}
-        session.alter(code=code, vctl_set=vctl)
+        fixture.move(session, code=code, vctl=vctl)
         figures.update(trim.operating_point(session))
         session.ac("trimmed", "v(outp,outn)")
 
         # input common mode at both ends of its tolerance, without a new trim
         errors = []
         for label, common_mode in zip(("low", "high"), fixture.INPUT_CM_ENDS):
-            session.alter(vicm=common_mode)
+            fixture.move(session, vicm=common_mode)
             shifted, shifted_q = trim.response(session, code, vctl)
             figures[f"fc_cm_{label}_mhz"] = shifted / 1e6
             figures[f"q_cm_{label}"] = shifted_q
             errors.append(100 * abs(shifted / fixture.TARGET_HZ - 1))
         figures["fc_err_cm_pct"] = worst(errors, lowest=False)
-        session.alter(vicm=fixture.INPUT_CM)
+        fixture.move(session, vicm=fixture.INPUT_CM)
 
         found = trim.cutoffs(trim.measurer(session))
         trim.write_cutoffs(session.folder / "cutoffs.txt", found)

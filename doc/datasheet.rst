@@ -251,6 +251,52 @@ Row 3 of the specification asks for the noise with the extracted bank. The filte
 ``rbank`` schematic for the reason given in the ``rbank_extracted`` entry of ``signoff/pending``, so
 the noise figures here are not yet from the extracted bank.
 
+Model
+-----
+
+``kurbiq/model.py`` is the filter's model. A tuned branch is Rs in series with Rp in parallel with Mt's
+channel, whose conductance follows the EKV interpolation from weak to strong inversion. The fbamp
+drives Mt's gate along a line in ``vctl`` that stops at its output swing. The four banks and the two
+capacitor banks, each with its lead resistance, are solved as the half circuit of the Tow-Thomas
+network around two OTAs of two-pole gain with their input capacitance at the virtual grounds. The
+noise adds 4kT/R of each bank at its virtual ground and each OTA's input noise (white floor and
+flicker corner), integrated from 10 kHz to 1 MHz.
+
+The ``model`` bench builds the model at each corner from four block decks in ``benches/model/``, on
+the same netlists and corner as the filter runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Deck
+     - Parameters taken
+   * - ``branch``
+     - one ``rbank`` at ``rc`` = 2 with its gates swept from a source: Rs, Rp and Mt's beta, threshold
+       and slope factor, fitted over the whole gate range
+   * - ``drive``
+     - the same bank with its two ``fbamp`` and the ``bias`` block, swept over ``vctl`` with both ends
+       at the OTAs' output common mode: the gate drive line, its rails and the corner's temperature
+   * - ``capbank``
+     - one capacitor bank at every code at 1 MHz: C and the series lead resistance
+   * - ``ota``
+     - both OTAs open loop with the filter's loads: output common mode, open-loop gain, input
+       capacitance and input noise
+ 
+The bench then runs the trim search of the transistor benches on the model, sweeps the whole filter
+on transistors over ``vctl`` from 0.10 to 0.50 V at the code that this search chose, and prints the
+worst cutoff disagreement as ``model_agreement`` (3% at most), with the model's and the transistors'
+Q and noise at the trimmed setting beside it.
+
+.. figure:: model.png
+
+   Cutoff against ``vctl`` at tt for five codes from the model, and at the trimmed code from the
+   model and from transistors.
+
+``make records`` writes ``doc/records.rst`` from the models that a run saved: the cutoff against
+``vctl`` at every code and corner, and Q and noise over the codes. These records come from the
+model, not from transistors.
+
 Specification
 -------------
 
@@ -265,8 +311,7 @@ Generated files
 
 ``make datasheet`` runs ``doc/plots.py``, which reads a signoff run folder (``build/signoff/kurbiq`` by
 default, another with ``--run``) and writes ``doc/datasheet_table.rst`` and the PNGs ``response.png``,
-``noise.png``, ``hd3.png``, ``wake.png`` and ``core.png`` under ``doc/``. The PNGs are committed with
+``noise.png``, ``hd3.png``, ``wake.png``, ``core.png`` and ``model.png`` under ``doc/``. The PNGs are committed with
 their generator. Each plot names its run and how the blocks were simulated in its title. A missing
 or malformed input file stops the figure that needs it with a message naming the file, and the
-command then exits non-zero. ``--figures model`` draws the cutoff against ``vctl`` of several codes
-from the model bench (``spec/model/CORNER/sweep.txt`` and ``codes.txt``), model and transistors.
+command then exits non-zero. The model plot reads the model bench's ``sweep.txt`` and ``codes.txt``.

@@ -129,3 +129,15 @@ Model off by 2.7% at ss_cold
    common mode that the ``ota`` block deck reads, and the model takes its Mt source there; the
    disagreement at ss_cold fell to 0.42% (``signoff sim signoff/kurbiq.toml model --corner ss_cold``,
    schematic).
+
+Searches slowed by resets
+   Every setting that the command benches tried was an ``alterparam`` and a ``reset``, and each reset
+   parsed the deck and expanded the kit's subcircuits again (6.7 s at tt), as long as the operating
+   point after it (6 s, 766 iterations of gmin stepping). ``hd3`` took 29 minutes a corner and CI 46
+   minutes. The searches and the loop probes now alter their sources in place (``fixture.move``,
+   ``loops.drive_probe``), and ``hd3`` measures one period after one period of settling at the drive set
+   at the trimmed point. At tt (``signoff sim signoff/kurbiq.toml tune ota_loop fbamp_loop hd3 --corner
+   tt``, schematic) every figure of ``tune``, ``ota_loop`` and ``fbamp_loop`` is unchanged, HD3 moved
+   by 0.1 dB at most and the output amplitudes stayed within 0.13% of 600 mVpp; ``tune`` took 7.5
+   instead of 12.3 minutes and ``hd3`` 7 instead of 29.5. The bank's own HD3 bench (``bank``) was cut
+   to one period after one of settling as well; its worst figure at ss_cold stayed at -65.184 dBc.

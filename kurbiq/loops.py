@@ -107,11 +107,12 @@ def loop_transfer(session, label, prefix, nodes, differential):
 
     prefix is the instance path of the level that holds the probe (xdut or xdut.xota1), and nodes the load
     nets as the top level names them (xdut.o1p, or outp for a port of xdut)."""
-    session.alter(**{f"phase_{label}": 180 if differential else 0, f"vinj_{label}": 1, f"iinj_{label}": 0})
+    phase = 180 if differential else 0
+    drive_probe(session, label, prefix, len(nodes), 1, 0, phase)
     runs = []
     for drive in ("voltage", "current"):
         if drive == "current":
-            session.alter(**{f"vinj_{label}": 0, f"iinj_{label}": 1})
+            drive_probe(session, label, prefix, len(nodes), 0, 1, phase)
         session.command(f"ac {SWEEP}")
         vectors = [f"v({net})" for net in nodes]
         vectors += [f"i(v.{prefix}.vtian_{label}_{index})" for index in range(len(nodes))]
@@ -126,8 +127,23 @@ def loop_transfer(session, label, prefix, nodes, differential):
             voltage, current = (columns[0] + columns[1]) / 2, (columns[2] + columns[3]) / 2
         runs += [voltage, current]
         freq = data[:, 0]
-    session.alter(**{f"vinj_{label}": 0, f"iinj_{label}": 0})
+    drive_probe(session, label, prefix, len(nodes), 0, 0, phase)
     return freq, tian_loop_gain(*runs)
+
+
+def drive_probe(session, label, prefix, count, voltage, current, phase):
+    """Set the ac drive of one probe set in place, and its parameters for any later reset.
+
+    A reset would parse the deck and expand the kit's subcircuits again, which costs as much as the
+    operating point that every ac run computes anyway."""
+    lines = [f"alterparam vinj_{label}={voltage}", f"alterparam iinj_{label}={current}",
+             f"alterparam phase_{label}={phase}"]
+    for index in range(count):
+        angle = 0 if index == 0 else phase
+        for source, magnitude in ((f"v.{prefix}.vtian_{label}_{index}", voltage),
+                                  (f"i.{prefix}.itian_{label}_{index}", current)):
+            lines += [f"alter {source} acmag={magnitude}", f"alter {source} acphase={angle}"]
+    session.command(*lines)
 
 
 def probe_params(labels):

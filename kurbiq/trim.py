@@ -17,7 +17,7 @@ class TrimError(RuntimeError):
 
 
 def response(session, code, vctl, name="ac"):
-    session.alter(code=code, vctl_set=vctl)
+    fixture.move(session, code=code, vctl=vctl)
     freq, transfer = session.ac(name, "v(outp,outn)")
     return cutoff_and_q(freq, transfer)
 
