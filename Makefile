@@ -44,8 +44,19 @@ characterise: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, so the drawn blocks' runs fill the cores while the filter's
+# longest benches finish; each log is printed whole afterwards
 signoff: netlists layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    (signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/signoff/$$name.log; \
+	    [ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: netlists layout pytest signoff
 	@echo "open items (signoff/pending):"
