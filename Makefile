@@ -49,7 +49,7 @@ pytest:
 signoff: netlists layout
 	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
+	    name=$$(basename $$config .toml); rm -f build/signoff/$$name.status; \
 	    (signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
