@@ -9,8 +9,12 @@ fail() {
     exit 1
 }
 
-[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
-[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+# the machine's installs, as the Makefile takes them
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export FLOW_HOME PDK_ROOT
+[ -f "$FLOW_HOME/Makefile" ] || fail "no OpenROAD flow at FLOW_HOME=$FLOW_HOME"
+[ -d "$PDK_ROOT/ihp-sg13g2" ] || fail "no ihp-sg13g2 under PDK_ROOT=$PDK_ROOT"
 
 work=$root/build/flow
 results=$work/results/ihp-sg13g2/wakeseq/base
