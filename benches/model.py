@@ -38,7 +38,7 @@ def main():
             i1, i2 = -i1, -i2
             noises = []
             for vector, source in (("v(o1p,o1n)", "vi1p"), ("v(o2p,o2n)", "vi2p")):
-                session.command(f"noise {vector} {source} dec 20 1k 100meg 1", "setplot noise1")
+                session.command(f"noise {vector} {source} dec 20 1k 100meg 1", "setplot previous")
                 spectrum = session.table("ota_noise", "inoise_spectrum")
                 noises.append(model.fit_noise(spectrum[:, 0], spectrum[:, 1]))
         finally:

@@ -18,7 +18,8 @@ def main():
         session.command("noise v(outp,outn) vinp dec 40 10k 1meg 1")
         total, = session.values("inoise_total")
         figures["vn_in_uv"] = 1e6 * total
-        session.command("setplot noise1")
+        # the spectrum is the plot before the integrated one, whose number depends on the runs before it
+        session.command("setplot previous")
         session.table("noise_density", "inoise_spectrum")
     except (SimulationError, MeasureError, trim.TrimError) as error:
         print(f"noise failed: {error}", file=sys.stderr)
