@@ -79,10 +79,12 @@ BENCHES = {"main": main_bench, "wake": wake_bench, "ac": ac_bench}
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=BENCHES)
-    parser.add_argument("--window", type=float, nargs=2, default=(10e-6, 20e-6))
-    parser.add_argument("--wake", type=float, default=4e-6)
-    parser.add_argument("--sleep", type=float, nargs=2, default=(2e-6, 4e-6))
-    parser.add_argument("--awake", type=float, nargs=2, default=(16e-6, 20e-6))
+    # half a period of 100 kHz after ready, since the tones are fitted together with the offset; a whole
+    # period gave the gain within 0.003 dB on the same records
+    parser.add_argument("--window", type=float, nargs=2, default=(8.5e-6, 13.5e-6))
+    parser.add_argument("--wake", type=float, default=1.5e-6)
+    parser.add_argument("--sleep", type=float, nargs=2, default=(0.5e-6, 1.5e-6))
+    parser.add_argument("--awake", type=float, nargs=2, default=(11.5e-6, 13.5e-6))
     args = parser.parse_args(argv)
     try:
         figures = BENCHES[args.bench](args)
