@@ -141,3 +141,14 @@ Searches slowed by resets
    by 0.1 dB at most and the output amplitudes stayed within 0.13% of 600 mVpp; ``tune`` took 7.5
    instead of 12.3 minutes and ``hd3`` 7 instead of 29.5. The bank's own HD3 bench (``bank``) was cut
    to one period after one of settling as well; its worst figure at ss_cold stayed at -65.184 dBc.
+
+Transient stops at ff_hot
+   With the buffers fed through 1 kOhm, ``wake`` and ``main`` still stopped at ff_hot about 0.35 ns into
+   a 1 ns source edge. ngspice took one step of about 0.4 ns across the clock buffer's threshold, the
+   Newton iterate of that step evaluated to NaN, and every shorter retry began from it. The clock,
+   reset and wake sources now switch in 0.1 ns, as a logic driver does, so the steps stay short where a
+   buffer switches, and both benches run at all four corners. KLU factors the matrix of these decks
+   about a quarter faster than the default solver and printed the same figures at tt. The records were
+   shortened to 13.5 us (wake asserted at 1.5 us in ``wake``); at tt the figures of the old and new
+   decks agree (settling 2.62 us, active current 1.0558 mA, gain -0.0159 and -0.0155 dB, rejection
+   27.7 dB), and each run takes about 6 minutes a corner instead of about 19.
