@@ -100,10 +100,11 @@ failing case, its severity, the fix in the design and the test or run that cover
      - Every stop fell 0.3 to 0.35 of the way through a 1 ns source edge, where an ideal source drove a
        kit buffer's input through its threshold. The buffers are now driven through 1 kOhm, and the
        kit's tie-high cell, whose inner node is held only by leakage, is gone from the sequencer (the
-       first synchroniser stage samples ``clear_n``). No simulator option is used. Both runs still stop
-       the same way at ff_hot, which is open.
-     - ``wake`` and ``main`` at all four corners in CI (tt, ss_cold and ss_hot run; ff_hot listed in
-       ``signoff/pending``); ``seq_tb``.
+       first synchroniser stage samples ``clear_n``). At ff_hot a step of about 0.4 ns across a clock
+       buffer's threshold still sent the Newton iterate to NaN, and every retry began from it; the
+       clock, reset and wake sources now switch in 0.1 ns, as a logic driver does. The only simulator
+       option added is KLU, which moved no printed figure by more than 0.04% at tt and ff_hot.
+     - ``wake`` and ``main`` at all four corners in CI; ``seq_tb``.
    * - 13
      - The trim landed at the ends of the coarse range at ss_hot and ff_hot.
      - cutoff row

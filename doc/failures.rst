@@ -143,12 +143,16 @@ Searches slowed by resets
    to one period after one of settling as well; its worst figure at ss_cold stayed at -65.184 dBc.
 
 Transient stops at ff_hot
-   With the buffers fed through 1 kOhm, ``wake`` and ``main`` still stopped at ff_hot about 0.35 ns into
-   a 1 ns source edge. ngspice took one step of about 0.4 ns across the clock buffer's threshold, the
-   Newton iterate of that step evaluated to NaN, and every shorter retry began from it. The clock,
-   reset and wake sources now switch in 0.1 ns, as a logic driver does, so the steps stay short where a
-   buffer switches, and both benches run at all four corners. KLU factors the matrix of these decks
-   about a quarter faster than the default solver and printed the same figures at tt. The records were
-   shortened to 13.5 us (wake asserted at 1.5 us in ``wake``); at tt the figures of the old and new
-   decks agree (settling 2.62 us, active current 1.0558 mA, gain -0.0159 and -0.0155 dB, rejection
-   27.7 dB), and each run takes about 6 minutes a corner instead of about 19.
+   With the buffers fed through 1 kOhm, ``wake`` and ``main`` still stopped at ff_hot 0.3 ns into a 1 ns
+   source edge (4.35 and 0.85 us), and the sequencer with its buffers alone stopped the same way. After
+   steps of 0.1 and 0.2 ns from the edge's corner, ngspice took a step of about 0.4 ns across the clock
+   buffer's threshold, and that step's Newton iterate went to NaN. ngspice starts every shorter retry
+   from the last iterate and runs at least 100 iterations a time point whatever ``itl4`` says, so every
+   retry failed. The node it names is only the first NaN node in its list (``bref``). gmin, rshunt,
+   itl4, abstol, trtol, chgtol, bypass and KLU left the stop where it was. The clock, reset and wake
+   sources now switch in 0.1 ns, as a logic driver does, and both benches run at the four corners. A
+   looser charge tolerance (1 pC), 200 fF on the buffer inputs, and a 10 or 20 ns maximum step each
+   brought the stop back on a later edge. KLU runs these decks a quarter faster and moves no printed
+   figure by more than 0.04%. The records were cut from 20 to 13.5 us: ``main`` reads its tones over
+   half a period of 100 kHz after ready, and ``wake`` reads the final value 12 us after wake, which
+   moves the settling time at ss_cold from 3.33 to 3.32 us. Each run now takes 6 to 7 minutes a corner.

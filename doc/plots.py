@@ -628,7 +628,7 @@ def wake_figures(run, corners):
                   f".. |idd_on_{corner}| replace:: {found['idd_on_ma']:.3f} mA"]
         if corner == corners[0]:
             lines += [f".. |wake_input| replace:: {1e3 * vin:.0f} mV",
-                      f".. |wake_at| replace:: {1e6 * t_wake:.0f} us"]
+                      f".. |wake_at| replace:: {1e6 * t_wake:g} us"]
     lines += [f".. |run| replace:: {run.label}", f".. |wake_source| replace:: {run.source('wake', corners[0])}"]
     return lines
 
