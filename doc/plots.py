@@ -529,15 +529,18 @@ def corner_cells(row, found, corners, printed=lambda corner: None):
 def bench_source(run, bench, corners):
     if bench == "seq_tb":
         return "RTL in Icarus"
-    if bench == "model":
-        return "model"
+    if bench == "seq_flow":
+        return "routed layout, the flow's own extraction"
     sources = set()
     for corner in corners:
         folders = sorted(run.folder.glob(f"spec/{bench}/{corner}*"))
         for folder in folders:
             if (folder / "cells.spice").is_file():
                 sources.add(netlist_kind(folder))
-    return "; ".join(sorted(sources)) if sources else "not run"
+    if not sources:
+        return "not run"
+    found = "; ".join(sorted(sources))
+    return f"model against transistors ({found})" if bench == "model" else found
 
 
 def row_status(name, row, report):

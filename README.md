@@ -30,14 +30,13 @@ small sequencer.
 
 ## Results
 
-Worst figure over the corners (tt, ss_cold, ss_hot, ff_hot), from `signoff run signoff/kurbiq.toml`
-on commit 39812be, except the `wake` and `main` rows, which come from `signoff sim signoff/kurbiq.toml
-wake main` on commit 3898326 (the sequencer's buffers fed through 1 kOhm), and the `hd3` rows, which
-come from the CI run of commit 3b2eaba. The filter runs the drawn
-`fbamp` extracted and every other block as schematic (junction areas and estimated wire loads); the
-extracted `rbank` is left out of the filter for the reason in `signoff/pending`. The last two rows come
-from the drawn blocks' own configurations, on their extracted netlists. CI's own run is the one that
-counts; its table is in `build/signoff/NAME/spec/table.md`.
+Worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) from `make test` on a clean clone of
+commit 26c1eb9, which ran `signoff run` on the three configurations (every one SIGNOFF PASS, 1983 s on
+8 cores). The filter runs the drawn `fbamp` extracted and every other block as schematic (junction
+areas and estimated wire loads); the extracted `rbank` is left out of the filter for the reason in
+`signoff/pending`. The last two rows come from the drawn blocks' own configurations, on their
+extracted netlists. CI's own run is the one that counts; its table is in
+`build/signoff/NAME/spec/table.md`, and the datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -46,11 +45,11 @@ counts; its table is in `build/signoff/NAME/spec/table.md`.
 | least control span over 16 codes | 20% | 25.3% | ss_hot | `tune` |
 | input-referred noise, 10 kHz to 1 MHz | 70 uV (stretch 50) | 49.3 uV | ss_hot | `noise` |
 | HD3, 200 kHz, 600 mVpp | -55 dBc | -66.9 dBc | ss_cold | `hd3` |
-| wake-up to 1% | 10 us | 3.33 us | ss_cold | `wake` |
-| power-down current | 5 uA | not measured, the run stops (2.05 uA in an earlier run) | ff_hot | `wake` |
+| wake-up to 1% | 10 us | 3.32 us | ss_cold | `wake` |
+| power-down current | 5 uA | 2.03 uA | ff_hot | `wake` |
 | active current | 2.0 mA | 1.056 mA | tt | `wake` |
-| gain at 100 kHz after wake-up | +/-0.3 dB at tt, +/-0.5 dB | -0.022 dB (ff_hot stops) | ss_hot | `main` |
-| rejection at 5 MHz | 20 dB | 27.7 dB (ff_hot stops) | tt | `main` |
+| gain at 100 kHz after wake-up | +/-0.3 dB at tt, +/-0.5 dB | -0.015 dB at tt, -0.027 dB | ff_hot | `main` |
+| rejection at 5 MHz | 20 dB | 24.5 dB | ff_hot | `main` |
 | OTA differential phase margin | 55 deg | 62.3 deg | ff_hot | `ota_loop` |
 | OTA common-mode phase margin | 55 deg | 63.1 deg | ff_hot | `ota_loop` |
 | fbamp phase margin in the filter | 55 deg | 58.3 deg | ff_hot | `fbamp_loop` |
@@ -58,14 +57,22 @@ counts; its table is in `build/signoff/NAME/spec/table.md`.
 | OTA common-mode start-up | 3 us | 1.54 us | ss_hot | `startup` |
 | Q over ten mismatch samples | 5% | 0.75% | tt | `ac` |
 | output offset, 3 sigma of ten samples | quoted | 3.3 mV | tt | `ac` |
+| model against transistors, cutoff over vctl | 3% | 0.79% | ff_hot | `model` |
+| sequencer bench | 0 failures | 0 failures, 0 unknown outputs | | `seq_tb` |
+| sequencer setup slack, slow corner, 5% derate | 0 ns | +21.7 ns | | `seq_flow` |
+| sequencer hold slack, fast corner, 5% derate | 0 ns | +0.064 ns | | `seq_flow` |
+| sequencer detailed-routing violations | 0 | 0 | | `seq_flow` |
 | cutoff error, input CM 0.395 and 0.405 V | 2% | 1.23% | ss_cold | `tune` |
 | HD3, input CM 0.395 and 0.405 V | -55 dBc | -67.2 dBc | ss_cold | `hd3` |
 | coarse range above 1.00 MHz (code 0, 0.10 V) | 5% | 9.7% | ss_hot | `tune` |
 | coarse range below 1.00 MHz (code 15, 0.50 V) | 5% | 24.6% | ff_hot | `tune` |
-| sequencer bench | 0 failures | 0 failures, 0 unknown outputs | | `seq_tb` |
 | bank HD3, extracted `rbank` with its fbamps | -55 dBc | -65.2 dBc | ss_cold | `bank` |
 | fbamp alone, extracted, on an extracted 10 kOhm bank side | 55 deg | 57.7 deg | ff_hot | `fbamp_block` |
 
+The sequencer's rows come from `flow/run.sh`, which places and routes the gate netlist that the filter
+simulates (`build/wakeseq/wakeseq.v`) through the kit's stock OpenROAD flow; the flow adds input and
+output buffers, the clock tree and one fanout buffer on the clear net, which the filter's `wakeseq` cell
+does not carry. The model's rows and records come from the Python model, the rest from transistors.
 Rows still open, with their reasons, are listed in `signoff/pending`.
 
 ## Drawn cells
@@ -87,18 +94,30 @@ alternate. In `fbamp` the input pair, its folding sinks and the top mirror are e
 
 ## Use
 
-`make` builds the sequencer's gate netlist and characterises the filter at tt with every bench.
-`make test` is what CI runs (`.ci/run` installs the packages first): the gate netlist, the drawn
-cells, pytest, then `signoff run` on every configuration in `signoff/` (`fbamp`, `kurbiq`, `rbank`)
-over its corners, then the open items.
+Two commands build and judge everything:
 
-Two records are too long for CI and are run by hand: `make crossings` runs each block's shortest
-testbench and the trim at the crossing corners (`doc/crossings.rst`), and `make mismatch` runs the
-`ac` bench over 30 seeds at tt and ss_cold (`doc/mismatch.rst`).
+| Command | What it does |
+|---|---|
+| `make` | builds the sequencer's gate netlist and characterises the filter at tt with every bench |
+| `make test` | what CI runs (`.ci/run` installs the packages first): the gate netlist, the drawn cells, pytest, then `signoff run` on every configuration in `signoff/` (`fbamp`, `kurbiq`, `rbank`) side by side over its corners, then the open items |
 
 The project needs `signoff`, the sign-off tool installed on the machine, besides ngspice, Yosys,
-Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make seq_flow` | the sequencer through the kit's stock OpenROAD flow (`flow/run.sh`), outputs under `build/flow` |
+| `make datasheet` | `doc/datasheet_table.rst` and the datasheet's PNGs from a signoff run folder (`RUN=`, default `build/signoff/kurbiq`) |
+| `make records` | `doc/records.rst`, the model's cutoff against `vctl` at every code and corner, from the models that a run saved |
+| `make crossings` | each block's shortest testbench and the trim at the crossing corners (`doc/crossings.rst`) |
+| `make mismatch` | the `ac` bench over 30 seeds at tt and ss_cold (`doc/mismatch.rst`) |
+
+The datasheet is `doc/datasheet.rst`. The Python model (`kurbiq/model.py`) is built by the `model`
+bench from block runs at each corner and compared with the transistors over `vctl`.
 
 ## Operation
 
