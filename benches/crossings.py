@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import os
 import re
 import shutil
@@ -16,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from kurbiq import figures  # noqa: E402
 from kurbiq.ngspice import ERROR  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
@@ -27,7 +27,6 @@ OUT = ROOT / "build" / "crossings"
 SHORTEST = {"ota": "ota_tb", "fbamp": "fbamp_mismatch", "rbank": "rbank_tb", "capbank": "capbank_leak",
             "bias": "bias_pm"}
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)\s*$")
 LIBRARY = re.compile(r"^\.lib\s+(cornerMOSlv|cornerRES|cornerCAP)\.lib\s+(\w+?)(_mismatch)?\s*$", re.I)
 TEMPERATURE = re.compile(r"^\.temp\s+\S+\s*$", re.I)
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=\s*\S+\s*$", re.I)
@@ -92,24 +91,13 @@ def corner_deck(text, corner, folder, schematics=None):
 
 def printed_figures(text, strict=True):
     """(name, value) of every 'name = number' line, in order; a value that is no finite number fails."""
-    figures = []
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, token = match.groups()
-        try:
-            value = float(token)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            if strict:
-                raise CrossingError(f"{name} is printed as {token!r}")
-            continue
-        figures.append((name, value))
-    if strict and not figures:
+    try:
+        found = figures.printed(text, strict)
+    except figures.FigureError as error:
+        raise CrossingError(str(error)) from None
+    if strict and not found:
         raise CrossingError("no figure was printed")
-    return figures
+    return found
 
 
 def spiceinit(kit):

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import statistics
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from kurbiq import figures  # noqa: E402
 from kurbiq.post import Q_TARGET  # noqa: E402
 
 CONFIG = "signoff/kurbiq.toml"
@@ -25,22 +25,10 @@ class MismatchError(ValueError):
 
 def sample_figures(text):
     """fc_mhz, q, q_err_pct and offset_mv of one sample's log; each must be printed once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] in FIGURES and words[1] == "=":
-            if words[0] in found:
-                raise MismatchError(f"{words[0]} is printed twice")
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise MismatchError(f"{words[0]} is printed as {words[2]!r}") from None
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise MismatchError(f"not printed: {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in found.values()):
-        raise MismatchError("a figure is not finite")
-    return found
+    try:
+        return figures.named(text, FIGURES)
+    except figures.FigureError as error:
+        raise MismatchError(str(error)) from None
 
 
 def summary(samples):

@@ -19,7 +19,7 @@ from PIL import Image, PngImagePlugin
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kurbiq import fixture, trim  # noqa: E402
+from kurbiq import figures, fixture, trim  # noqa: E402
 
 DOC = ROOT / "doc"
 DEFAULT_RUN = Path("build/signoff/kurbiq")
@@ -115,20 +115,10 @@ def read_figures(path, names):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise InputError(f"{path}: {match[1]} is not a number") from None
-    absent = [name for name in names if name not in found]
-    if absent:
-        raise InputError(f"{path}: no {', '.join(absent)}")
-    if not all(np.isfinite(found[name]) for name in names):
-        raise InputError(f"{path}: a figure is not finite")
-    return {name: found[name] for name in names}
+    try:
+        return figures.named(path.read_text(errors="replace"), names)
+    except figures.FigureError as error:
+        raise InputError(f"{path}: {error}") from None
 
 
 def read_sweep(path):
