@@ -11,7 +11,6 @@ from kurbiq.ngspice import Session, SimulationError, signoff_environment
 
 BLOCKS = fixture.ROOT / "benches" / "model"
 SWEEP = np.round(np.arange(0.10, 0.5001, 0.05), 3)
-VDIFF = 10e-3
 
 
 def block_deck(name, header, netlist):

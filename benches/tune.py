@@ -31,7 +31,6 @@ def main():
         fixture.move(session, vicm=fixture.INPUT_CM)
 
         found = trim.cutoffs(trim.measurer(session))
-        trim.write_cutoffs(session.folder / "cutoffs.txt", found)
         spans = trim.spans(found)
         figures["span_min_pct"] = min(spans.values())
         figures["span_min_code"] = min(spans, key=spans.get)

@@ -102,14 +102,6 @@ def cutoffs(measure):
     return {code: (measure(code, low)[0], measure(code, high)[0]) for code in fixture.CODES}
 
 
-def write_cutoffs(path, found):
-    """The cutoffs at both ends of vctl, a line a code, for the datasheet's plots."""
-    low, high = fixture.VCTL_RANGE
-    lines = [f"# code, fc at vctl {low:g} V, fc at vctl {high:g} V (Hz)"]
-    lines += [f"{code} {fast:.6e} {slow:.6e}" for code, (fast, slow) in sorted(found.items())]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def spans(found):
     """(fc_max - fc_min) / fc_max over the vctl range, for every coarse code, in percent."""
     result = {}
