@@ -20,6 +20,7 @@ from PIL import Image, PngImagePlugin
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from kurbiq import figures, fixture, trim  # noqa: E402
+from kurbiq.measure import MeasureError, window_mean  # noqa: E402
 
 DOC = ROOT / "doc"
 DEFAULT_RUN = Path("build/signoff/kurbiq")
@@ -329,10 +330,10 @@ def wake_waveform(run, corner):
 
 
 def mean_over(time, signal, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 3:
-        raise InputError("too few points in an averaging window")
-    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    try:
+        return window_mean(time, signal, start, stop, least=3)
+    except MeasureError as error:
+        raise InputError(str(error)) from None
 
 
 def plot_wake(run, out, corner):

@@ -114,6 +114,15 @@ def hd3_dbc(time, signal, f0, periods=None):
     return float(20 * np.log10(max(amplitudes[2], 1e-30) / amplitudes[0]))
 
 
+def window_mean(time, signal, start, stop, least=10):
+    """Time average of the signal from start to stop, by the trapezoid rule over the samples inside."""
+    time, signal = _checked(time, signal)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < least:
+        raise MeasureError("too few points in an averaging window")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def settling_time(time, signal, start, fraction=0.01, final_span=None, band=None, final=None):
     """Time from start until the signal stays within a band of its final value.
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, cutoff_and_q, fit_tones, settling_time
+from .measure import MeasureError, cutoff_and_q, fit_tones, settling_time, window_mean
 
 Q_TARGET = 1 / 2**0.5
 LOW_TONE, HIGH_TONE = 100e3, 5e6
@@ -54,10 +54,7 @@ def wake_bench(args):
     time, (output, supply, feed, control, ready) = table("wake.txt", 5)
 
     def mean(signal, window):
-        inside = (time >= window[0]) & (time <= window[1])
-        if inside.sum() < 10:
-            raise MeasureError("too few points in an averaging window")
-        return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        return window_mean(time, signal, *window)
 
     settle, final = settling_time(time, output, args.wake)
     return {"t_settle_us": settle * 1e6, "out_final_mv": final * 1e3,

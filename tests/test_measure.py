@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kurbiq.measure import (MeasureError, cutoff_and_q, fit_tones, gain_db_at, hd3_dbc, phase_margin, ring_peaks,
-                            settling_time, tian_loop_gain, tone_amplitudes, worst)
+                            settling_time, tian_loop_gain, tone_amplitudes, window_mean, worst)
 
 
 def biquad(freq, f0, q, gain=1.0):
@@ -232,3 +232,19 @@ def test_ring_peaks_refuses_garbled_input():
         ring_peaks(time[::-1], np.sin(time), 0, 1e-6, 1e-3)
     with pytest.raises(MeasureError):
         ring_peaks(time, np.sin(time), 2e-6, 3e-6, 1e-3)
+
+
+def test_window_mean_of_a_ramp_and_a_step():
+    time = np.linspace(0, 10e-6, 1001)
+    assert window_mean(time, 2 * time / 10e-6, 2e-6, 6e-6) == pytest.approx(0.8, rel=1e-9)
+    step = np.where(time < 5e-6, 1.0, 3.0)
+    assert window_mean(time, step, 0, 4e-6) == pytest.approx(1.0)
+    assert window_mean(time, step, 6e-6, 10e-6) == pytest.approx(3.0)
+
+
+def test_window_mean_refuses_a_window_with_too_few_points():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 2.1e-6, 2.9e-6)
+    with pytest.raises(MeasureError):
+        window_mean(time, np.full(11, np.nan), 0, 10e-6)
