@@ -156,3 +156,9 @@ Transient stops at ff_hot
    figure by more than 0.04%. The records were cut from 20 to 13.5 us: ``main`` reads its tones over
    half a period of 100 kHz after ready, and ``wake`` reads the final value 12 us after wake, which
    moves the settling time at ss_cold from 3.33 to 3.32 us. Each run now takes 6 to 7 minutes a corner.
+
+Noise spectrum read from the wrong plot
+   The ``noise`` bench and the model's ``ota`` block deck selected the spectrum by the name ``noise1``.
+   ngspice numbers its plots across every analysis of a session, so after the trim's ac runs there was
+   no ``noise1`` and the bench stopped at every corner, and the model's second OTA was fitted to the
+   first OTA's spectrum. Both now take the plot before the integrated one (``setplot previous``).
