@@ -68,19 +68,5 @@ Xm2 mid2 cc1 vg vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u 
 Xm4 mid4 cc2 vg vss sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
 Xm8 mid8 cc3 vg vss sg13_lv_nmos w=48u l=0.13u ng=8 ad=8.16p as=10.2p pd=50.72u ps=63.4u
 
-* wire loads
-Xw_out out vss cparasitic c=30f
-* bottom plates to substrate, about 2.5 fF per Cu
-Xw_bottom out vss cparasitic c=100f
-Xw_vg vg vss cparasitic c=20f
-Xw_top0 top0 vss cparasitic c=9.2f
-Xw_top1 top1 vss cparasitic c=2.3f
-Xw_top2 top2 vss cparasitic c=2.6f
-Xw_top4 top4 vss cparasitic c=3.2f
-Xw_top8 top8 vss cparasitic c=4.4f
-Xw_mid1 mid1 vss cparasitic c=3f
-Xw_mid2 mid2 vss cparasitic c=3f
-Xw_mid4 mid4 vss cparasitic c=3f
-Xw_mid8 mid8 vss cparasitic c=3f
-
+* wire loads come from the extracted layout
 .ends capbank
