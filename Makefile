@@ -14,7 +14,7 @@ all: netlists characterise
 netlists: spice/wakeseq.sp
 
 # drawn leaf cells, one GDS each
-layout: build/layout/rbank.gds build/layout/fbamp.gds
+layout: build/layout/rbank.gds build/layout/fbamp.gds build/layout/capbank.gds
 
 build/layout/%.gds: layout/core.py layout/kit.py layout/%.py
 	$(PYTHON_EXE) layout/core.py $*
@@ -38,8 +38,9 @@ build/seq/seq_tb.vvp: rtl/wakeseq.sv benches/seq_tb.sv
 seq_flow: build/wakeseq/wakeseq.json
 	bash flow/run.sh
 
-characterise: netlists
-	for bench in $(TT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+# every bench at tt side by side, one core each
+characterise: netlists layout
+	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(words $(TT_BENCHES))
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -52,6 +52,7 @@ def main():
     session = Session(deck, folder)
     figures = {}
     try:
+        figures["op_iterations"] = session.start()
         for label, vctl in SETTINGS.items():
             session.alter(vctl_set=vctl)
             session.command("op")

@@ -22,6 +22,7 @@ def main():
     session = Session(fixture.biquad_deck("kurbiq fbamp loop bench", header, netlist, biquad, extra), folder)
     figures = {}
     try:
+        figures["op_iterations"] = session.start(fixture.LOOSE_NODES)
         for label, instance in AMPLIFIERS.items():
             prefix = f"xdut.{instance}"
             ugf, margin = loops.loop_gain(session, f"out{label}", prefix, [f"xdut.g{label}"], False)

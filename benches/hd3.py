@@ -29,9 +29,10 @@ def main():
     header, netlist, folder = signoff_environment()
     session = Session(fixture.biquad_deck("kurbiq hd3 bench", header, netlist), folder)
     try:
+        iterations = session.start(fixture.LOOSE_NODES)
         code, vctl, cutoff, q = trim.trim(trim.measurer(session))
         fixture.move(session, code=code, vctl=vctl)
-        figures = {"code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6}
+        figures = {"op_iterations": iterations, "code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6}
         figures.update(trim.operating_point(session))
         # the drive is set at the trimmed setting; the gain at 200 kHz moves by about 0.1% over the vctl
         # range and less over the common-mode tolerance, so one run each at that drive does

@@ -27,6 +27,7 @@ def main():
         session = Session(block_deck("ota", header, netlist), folder / "ota")
         try:
             session.command("op")
+            figures["op_iterations"] = session.iterations()
             outputs = session.values("v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)")
             common_mode = sum(outputs) / len(outputs)
             session.command("ac dec 40 1k 1g")
@@ -110,12 +111,13 @@ def main():
         session = Session(fixture.biquad_deck("kurbiq model bench", header, netlist), folder)
         rows = []
         try:
+            figures["filter_op_iterations"] = session.start(fixture.LOOSE_NODES)
             for setting in SWEEP:
                 transistors = trim.response(session, code, setting)
                 modelled = filter_model.cutoff_and_q(code, setting)
                 rows.append((setting, modelled[0], transistors[0], modelled[1], transistors[1]))
             trimmed = trim.response(session, code, vctl_trim)
-            session.command(f"noise v(outp,outn) vinp dec 40 {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g} 1")
+            session.command(fixture.NOISE_SOLVER, f"noise v(outp,outn) vinp dec 40 {model.NOISE_BAND[0]:g} {model.NOISE_BAND[1]:g} 1")
             noise, = session.values("inoise_total")
         finally:
             session.close()

@@ -11,11 +11,12 @@ def main():
     header, netlist, folder = signoff_environment()
     session = Session(fixture.biquad_deck("kurbiq noise bench", header, netlist), folder)
     try:
+        iterations = session.start(fixture.LOOSE_NODES)
         code, vctl, cutoff, q = trim.trim(trim.measurer(session))
         fixture.move(session, code=code, vctl=vctl)
-        figures = {"code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6}
+        figures = {"op_iterations": iterations, "code": code, "vctl_v": vctl, "fc_mhz": cutoff / 1e6}
         figures.update(trim.operating_point(session))
-        session.command("noise v(outp,outn) vinp dec 40 10k 1meg 1")
+        session.command(fixture.NOISE_SOLVER, "noise v(outp,outn) vinp dec 40 10k 1meg 1")
         total, = session.values("inoise_total")
         figures["vn_in_uv"] = 1e6 * total
         # the spectrum is the plot before the integrated one, whose number depends on the runs before it

@@ -34,6 +34,7 @@ def main():
     session = Session(deck(header, netlist), folder)
     figures = {}
     try:
+        figures["op_iterations"] = session.start(fixture.LOOSE_NODES)
         for label, (instance, nets, nodes) in AMPLIFIERS.items():
             prefix = f"xdut.{instance}"
             inner = [f"xdut.{net}_pin{label}" for net in nets]

@@ -47,6 +47,8 @@ def main():
             f".include {fixture.ROOT / 'benches' / 'common.sp'}\n.end\n")
     session = Session(deck, folder)
     try:
+        session.command("op")
+        iterations = session.iterations()
         session.command("tran 5n 30u 0 5n")
         vectors = [f"i(v.xdut.vmeter_{net})" for net in CURRENTS]
         for name, (p, n) in OUTPUTS.items():
@@ -55,7 +57,7 @@ def main():
         data = session.table("startup", *vectors)
         time = data[:, 0]
         columns = [data[:, 2 * k + 1] for k in range(len(vectors))]
-        figures = {}
+        figures = {"op_iterations": iterations}
         for label, start, stop in (("ramp", 0.0, SLEEP), ("sleep", BIAS_ON, STOP)):
             window = (time >= start - 10e-9) & (time < stop)
             times = [settling_time(time[window], current[window], start, fraction=0.05)[0]

@@ -1,5 +1,6 @@
 """Decks of biquad for the command benches, on the bench parts that the plain decks share."""
 
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +18,15 @@ CODES = range(16)
 
 TONE_HZ = 200e3
 
+# Nodes left out of a session's start: the code pins and decoder, which a code change moves far, and
+# everything inside the banks. The rest of the circuit sets them within a few iterations, and every held
+# node costs each held iteration a search of its matrix row.
+LOOSE_NODES = re.compile(r"(^|\.)x(r\w+|c\d\w*|dec\d)\.|(^|\.)(cc\d|rc\d|rsel\d)(_s)?$")
+
+# klu solves the nodeset start about three times faster than Sparse; .noise needs Sparse
+SOLVER = ".options klu"
+NOISE_SOLVER = "option sparse"
+
 PARAMETERS = (".param code=7 rc_code={bandwidth} vctl_set={vctl} vicm={vicm} vin_ac=1 vin_tone=0 "
               "f_tone={tone:g} vin_step=0 t_step=0.2u")
 
@@ -27,7 +37,7 @@ def biquad_deck(title, header, netlist, biquad=None, extra="", **start):
     values.update(start)
     biquad = biquad if biquad is not None else (ROOT / "spice" / "biquad.sp").read_text()
     benches = ROOT / "benches"
-    return (f"* {title}\n.include {header}\n.include {netlist}\n{biquad}\n{PARAMETERS.format(**values)}\n"
+    return (f"* {title}\n.include {header}\n.include {netlist}\n{biquad}\n{PARAMETERS.format(**values)}\n{SOLVER}\n"
             f".include {benches / 'supplies.sp'}\n.include {benches / 'common.sp'}\n.include {benches / 'biquad_input.sp'}\n{extra}\n.end\n")
 
 

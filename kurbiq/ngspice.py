@@ -15,6 +15,10 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"no such vector", re.M)
 
 
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.M)
+END = re.compile(r"^\.end\s*$", re.M | re.I)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -89,6 +93,43 @@ class Session:
             raise SimulationError(f"could not read {expressions} from: {text.strip()[:200]}")
         return [float(value) for value in found]
 
+    def iterations(self):
+        """Newton iterations of the circuit's analyses so far."""
+        found = ITERATIONS.findall(self.command("rusage totiter"))
+        if len(found) != 1:
+            raise SimulationError("rusage printed no iteration count")
+        return int(found[0])
+
+    def start(self, loose=None):
+        """Solves the first operating point from zero and returns its Newton iterations.
+
+        Every analysis that the front end starts sets the circuit up again from a zero solution, and from
+        there only dynamic gmin stepping finds this filter's point. So the deck is then sourced once more
+        with every node's voltage as a .nodeset, and each later analysis starts from this point. Nodes that
+        match loose are left free, because a nodeset far from their new value (a capacitor section that a
+        code change has just switched off) sends the iteration back to gmin stepping."""
+        self.command("op")
+        count = self.iterations()
+        values = self.folder / "start.txt"
+        if values.exists():
+            values.unlink()
+        self.command("set wr_vecnames", "set wr_singlescale", f"wrdata {values.name} all",
+                     "unset wr_vecnames", "unset wr_singlescale")
+        if not values.exists():
+            raise SimulationError(f"ngspice wrote no {values.name}")
+        names, numbers = values.read_text().splitlines()[:2]
+        nodesets = nodeset_lines(names.split(), numbers.split(), loose)
+        (self.folder / "start_nodeset.sp").write_text("\n".join(nodesets) + "\n")
+
+        text = self.deck.read_text()
+        ends = list(END.finditer(text))
+        if not ends:
+            raise SimulationError(f"{self.deck.name} has no .end line")
+        warm = self.folder / "search_started.sp"
+        warm.write_text(text[:ends[-1].start()] + ".include start_nodeset.sp\n" + text[ends[-1].start():])
+        self.command("remcirc", f"source {warm.name}")
+        return count
+
     def alter(self, **parameters):
         self.command(*[f"alterparam {name}={value:.9g}" for name, value in parameters.items()], "reset")
 
@@ -100,3 +141,20 @@ class Session:
         except (BrokenPipeError, subprocess.TimeoutExpired):
             self.process.kill()
         self.log.close()
+
+
+def nodeset_lines(names, numbers, loose=None):
+    """.nodeset lines for the circuit's own nodes; device-internal nodes and branch currents hold a '#'."""
+    if len(names) != len(numbers) or not names:
+        raise SimulationError(f"{len(names)} names against {len(numbers)} values in the operating point")
+    lines = []
+    for name, number in zip(names, numbers):
+        value = float(number)
+        if not np.isfinite(value):
+            raise SimulationError(f"node {name} is not finite at the operating point")
+        if "#" in name or (loose is not None and loose.search(name)):
+            continue
+        lines.append(f".nodeset v({name})={value:.10g}")
+    if not lines:
+        raise SimulationError("the operating point holds no node to start from")
+    return lines

@@ -112,6 +112,24 @@ def spans(found):
     return result
 
 
+def steps(found):
+    """fc(k) / fc(k + 1) - 1 in percent for each code k but the last, from the cutoffs at one vctl.
+
+    The cutoff must fall as the code rises; a bank that steps backwards has no step figure."""
+    codes = sorted(found)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise MeasureError(f"the codes {codes} are not a run from 0")
+    result = {}
+    for code in codes[:-1]:
+        fast, slow = found[code], found[code + 1]
+        if not (math.isfinite(fast) and math.isfinite(slow)) or slow <= 0:
+            raise MeasureError(f"code {code}: no usable cutoff ({fast:g}, {slow:g} Hz)")
+        if slow >= fast:
+            raise MeasureError(f"the cutoff does not fall from code {code} to {code + 1} ({fast:g} to {slow:g} Hz)")
+        result[code] = 100 * (fast / slow - 1)
+    return result
+
+
 def coverage(found, target=fixture.TARGET_HZ):
     """How far the fastest setting lies above the target and the slowest below it, in percent.
 

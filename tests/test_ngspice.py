@@ -1,8 +1,9 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from kurbiq.ngspice import Session, SimulationError
+from kurbiq.ngspice import Session, SimulationError, nodeset_lines
 
 CASES = Path(__file__).parent / "cases"
 
@@ -41,3 +42,30 @@ def test_a_missing_vector_fails(tmp_path):
             run.table("missing", "v(nowhere)")
     finally:
         run.close()
+
+
+def test_a_started_session_sets_every_node_but_the_loose_ones(tmp_path):
+    run = session(tmp_path, "divider_chain.sp")
+    try:
+        iterations = run.start(re.compile(r"^c$"))
+        assert iterations >= 1
+        nodesets = (tmp_path / "start_nodeset.sp").read_text()
+        assert re.search(r"^\.nodeset v\(b\)=0\.4\d+$", nodesets, re.M)
+        assert "v(c)" not in nodesets and "#" not in nodesets
+        run.command("op")
+        middle, = run.values("v(b)")
+        assert middle == pytest.approx(0.5, abs=1e-3)
+    finally:
+        run.close()
+
+
+def test_nodesets_leave_out_internal_nodes_and_branches():
+    lines = nodeset_lines(["a", "x1.m#GP", "v1#branch", "b"], ["0.25", "0.3", "-1e-3", "1.5"])
+    assert lines == [".nodeset v(a)=0.25", ".nodeset v(b)=1.5"]
+
+
+@pytest.mark.parametrize("names, numbers", [(["a", "b"], ["0.1"]), (["a"], ["nan"]), ([], []),
+                                             (["v1#branch"], ["1"]), (["a"], ["volts"])])
+def test_nodesets_refuse_a_garbled_point(names, numbers):
+    with pytest.raises((SimulationError, ValueError)):
+        nodeset_lines(names, numbers)

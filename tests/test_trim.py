@@ -59,3 +59,32 @@ def test_coverage_of_the_coarse_range():
     assert below == pytest.approx(100 * (1 - 1.2 * 31 / 39 * 0.7))
     above, below = trim.coverage(trim.cutoffs(model(0.7e6)))
     assert above < 0 < below
+
+
+def test_steps_of_the_binary_bank():
+    # fc = 31/(24 + code) MHz, so the largest step is the first, 25/24 - 1
+    stepped = trim.steps({code: model(1e6)(code, 0.17)[0] for code in range(16)})
+    assert max(stepped.values()) == pytest.approx(100 / 24)
+    assert max(stepped, key=stepped.get) == 0
+    assert min(stepped.values()) == pytest.approx(100 / 38)
+
+
+@pytest.mark.parametrize("at", [3, 11])
+def test_the_largest_step_wherever_it_lies(at):
+    units = [24 + code + (2 if code > at else 0) for code in range(16)]
+    stepped = trim.steps({code: 1e6 * 31 / unit for code, unit in enumerate(units)})
+    assert max(stepped, key=stepped.get) == at
+    assert max(stepped.values()) == pytest.approx(100 * 3 / units[at])
+
+
+def test_steps_refuse_a_bank_that_steps_backwards():
+    found = {code: 1e6 * 31 / (24 + code) for code in range(16)}
+    found[8], found[7] = found[7], found[8]
+    with pytest.raises(trim.MeasureError):
+        trim.steps(found)
+
+
+@pytest.mark.parametrize("found", [{}, {1: 1e6, 2: 0.9e6}, {0: 1e6, 1: float("nan")}, {0: 1e6, 1: 0.0}])
+def test_steps_refuse_a_garbled_table(found):
+    with pytest.raises(trim.MeasureError):
+        trim.steps(found)
