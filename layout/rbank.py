@@ -3,10 +3,10 @@ from kit import place, rect, via
 
 # switch fingers, rppd width, segment length, series and parallel segments, tuning device
 BRANCHES = [
-    dict(switch="40u", fingers=8, width=1.0, unit=11.31, series=10, parallel=7, tune="1.125u", tune_fingers=1),
-    dict(switch="80u", fingers=16, width=1.0, unit=9.53, series=6, parallel=4, tune="2.25u", tune_fingers=1),
-    dict(switch="160u", fingers=32, width=1.0, unit=9.49, series=3, parallel=2, tune="4.5u", tune_fingers=1),
-    dict(switch="320u", fingers=64, width=2.0, unit=9.415, series=3, parallel=2, tune="9u", tune_fingers=2),
+    dict(switch="40u", fingers=4, width=1.0, unit=11.31, series=10, parallel=7, tune="1.125u", tune_fingers=1),
+    dict(switch="80u", fingers=8, width=1.0, unit=9.53, series=6, parallel=4, tune="2.25u", tune_fingers=1),
+    dict(switch="160u", fingers=16, width=1.0, unit=9.49, series=3, parallel=2, tune="4.5u", tune_fingers=1),
+    dict(switch="320u", fingers=32, width=2.0, unit=9.415, series=3, parallel=2, tune="9u", tune_fingers=2),
 ]
 SIDES = ("p", "n")
 
@@ -18,6 +18,11 @@ RHIGH_RIGHT = 5.01
 
 FINGER_PITCH = 0.73
 LEFT = 8.0
+
+# switch finger height and drain via rows, the sources' mirrored
+FINGER = 10.0
+DRAIN_ROWS = (0.7, 1.5, 3.5, 5.5, 7.5)
+SOURCE_ROWS = tuple(FINGER - row for row in DRAIN_ROWS)
 
 
 def snap(value):
@@ -86,22 +91,27 @@ def ptap_strip(layout, cell, x1, x2, y):
     place(cell, kit.device(layout, "ptap1", w=f"{x2 - x1:.2f}u", l="0.6u"), x1, y)
 
 
+def switch_width(branch):
+    return branch["fingers"] * FINGER_PITCH + 0.41
+
+
 def switch_pair(layout, cell, wiring, index, branch, x, y):
     """Both sides' switches of one branch, gates joined by one poly bar."""
     device = kit.device(layout, "nmos", w=branch["switch"], l="0.35u", ng=branch["fingers"])
-    width = branch["fingers"] * FINGER_PITCH + 0.41
+    width = switch_width(branch)
     starts = [x, x + width + 1.0]
     for side, start in zip(SIDES, starts):
         place(cell, device, start, y)
         stripes = [start + 0.15 + column * FINGER_PITCH for column in range(branch["fingers"] + 1)]
 
-        # drains on odd stripes, sources on even ones
+        # drains on odd stripes, sources on even ones, each doubled in Metal2 up to its strap
         for column, stripe in enumerate(stripes):
-            rows = (0.7, 1.5) if column % 2 else (3.3, 4.1)
+            rows = DRAIN_ROWS if column % 2 else SOURCE_ROWS
             for row in rows:
                 via(cell, stripe, y + row, "Metal1", "Metal2")
+            rect(cell, "Metal2", stripe - 0.15, y + min(rows), stripe + 0.15, y + max(rows))
         rect(cell, "Metal2", start, y + 0.45, start + width, y + 1.75)
-        rect(cell, "Metal2", start, y + 3.05, start + width, y + 4.35)
+        rect(cell, "Metal2", start, y + FINGER - 1.75, start + width, y + FINGER - 0.45)
 
         # drain taps down to the driving-end strap
         taps = max(1, round(width / 5))
@@ -111,17 +121,18 @@ def switch_pair(layout, cell, wiring, index, branch, x, y):
 
         # source tap up to the channel
         source_x = snap(start + width / 2)
-        wiring.drop("sources", f"x{side}{index}", source_x, y + 4.0, width=0.6)
+        wiring.drop("sources", f"x{side}{index}", source_x, y + FINGER - 1.0, width=0.6)
 
     # gate bar above the fingers
     right = starts[1] + width
-    rect(cell, "GatPoly", x + 0.34, y + 5.1, right - 0.34, y + 5.7)
-    rect(cell, "Metal1", x + 0.2, y + 5.25, right - 0.2, y + 5.65)
+    bar = y + FINGER
+    rect(cell, "GatPoly", x + 0.34, bar + 0.1, right - 0.34, bar + 0.7)
+    rect(cell, "Metal1", x + 0.2, bar + 0.25, right - 0.2, bar + 0.65)
     contact_x = x + 0.6
     while contact_x < right - 0.5:
-        rect(cell, "Cont", contact_x - 0.08, y + 5.37, contact_x + 0.08, y + 5.53)
+        rect(cell, "Cont", contact_x - 0.08, bar + 0.37, contact_x + 0.08, bar + 0.53)
         contact_x += 1.0
-    kit.port(cell, "Metal1", x + 0.6, y + 5.45, f"rsel{index}", half=0.15)
+    kit.port(cell, "Metal1", x + 0.6, bar + 0.45, f"rsel{index}", half=0.15)
     return right
 
 
@@ -200,28 +211,42 @@ def draw(layout):
     cell = layout.create_cell("rbank")
     wiring = Wiring(cell)
 
+    # rhigh units: a dummy at each end, RLA and both RLB of every branch and side
+    order = [("dummy", None, None)]
+    for index in range(4):
+        for role in ("a", "b1", "b2"):
+            order += [(role, side, index) for side in SIDES]
+    order.append(("dummy", None, None))
+
+    # the widest of the three rows sets the cell's width
+    # the rhigh row keeps 1 um clear at each end, or its dummies' tie cuts land next to the arrays' own
+    pairs = [2 * switch_width(branch) + 1.0 for branch in BRANCHES]
+    widths = [(2 * (b["series"] + b["parallel"]) + 2) * (b["width"] + 0.36) for b in BRANCHES]
+    right = snap(LEFT + max(sum(pairs) + 6.0, sum(widths) + 6.0, len(order) * RHIGH_PITCH + 2.0))
+    strip_end = right + 3.5
+
     # bottom: substrate tie and driving-end straps
-    ptap_strip(layout, cell, 1.0, 200.0, 0.0)
+    ptap_strip(layout, cell, 1.0, strip_end, 0.0)
     top = wiring.channel("ends", ["ap", "an"], 1.4, {"ap": 2.0, "an": 2.0})
 
-    # switch row
+    # switch row, pairs spread over the width with half a gap at each end
     switch_y = top + 1.2
-    top = wiring.channel("sources", [f"x{side}{index}" for index in range(4) for side in SIDES], switch_y + 6.3)
-    x = LEFT
+    top = wiring.channel("sources", [f"x{side}{index}" for index in range(4) for side in SIDES],
+                         switch_y + FINGER + 1.3)
+    step = (right - LEFT - sum(pairs)) / 4
+    x = snap(LEFT + step / 2)
     for index, branch in enumerate(BRANCHES):
-        x = switch_pair(layout, cell, wiring, index, branch, x, switch_y) + 2.0
-    right = x - 2.0
+        x = snap(switch_pair(layout, cell, wiring, index, branch, x, switch_y) + step)
 
-    # resistor row, arrays spread over the switch row's width
+    # resistor row, arrays spread the same way
     resistor_y = top + 1.0
     tallest = max(branch["unit"] for branch in BRANCHES)
-    widths = [(2 * (b["series"] + b["parallel"]) + 2) * (b["width"] + 0.36) for b in BRANCHES]
     gap = (right - LEFT - sum(widths)) / 3
     gates_bottom = resistor_y + tallest + 1.0
     nets = ["bp", "bn"] + [f"m{side}{index}" for index in range(4) for side in SIDES] + ["gp", "gn"]
     top = wiring.channel("gates", nets, gates_bottom, {"bp": 1.6, "bn": 1.6})
     wiring.tie_y = top + 0.3
-    ptap_strip(layout, cell, 1.0, 200.0, top)
+    ptap_strip(layout, cell, 1.0, strip_end, top)
     tune_y = top + 2.0
 
     x = LEFT
@@ -238,11 +263,6 @@ def draw(layout):
         tuning_pair(layout, cell, wiring, index, branch, centres[index] - 2.3, tune_y)
     rhigh_y = top + 1.0
     unit = kit.device(layout, "rhigh", w="0.5u", l=f"{RHIGH_LENGTH}u", b=str(RHIGH_BENDS))
-    order = [("dummy", None, None)]
-    for index in range(4):
-        for role in ("a", "b1", "b2"):
-            order += [(role, side, index) for side in SIDES]
-    order.append(("dummy", None, None))
     rhigh_x = snap((LEFT + right) / 2 - len(order) * RHIGH_PITCH / 2)
     head_y = rhigh_y - 0.3
     for slot, (role, side, index) in enumerate(order):

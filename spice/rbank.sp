@@ -4,10 +4,10 @@
 * L 0.35u, not minimum, because the kit's reverse short-channel effect makes L 0.13u about 5x worse
 * at 0.11 V of gate drive (ss, -20 C, 1.08 V, source at 0.55 V)
 * W/L 457 on the 10k branch, Ron about 60 Ohm at that peak
-xswp0 ap rsel0 xp0 vss sg13_lv_nmos w=40u l=0.35u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-xswp1 ap rsel1 xp1 vss sg13_lv_nmos w=80u l=0.35u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
-xswp2 ap rsel2 xp2 vss sg13_lv_nmos w=160u l=0.35u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u
-xswp3 ap rsel3 xp3 vss sg13_lv_nmos w=320u l=0.35u ng=64 ad=60.8p as=62.3p pd=344.3u ps=354.9u
+xswp0 ap rsel0 xp0 vss sg13_lv_nmos w=40u l=0.35u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xswp1 ap rsel1 xp1 vss sg13_lv_nmos w=80u l=0.35u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
+xswp2 ap rsel2 xp2 vss sg13_lv_nmos w=160u l=0.35u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
+xswp3 ap rsel3 xp3 vss sg13_lv_nmos w=320u l=0.35u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
 
 * tuning devices
 * W/L 4.5 on the 10k branch, Ron = Rp at about 0.1 V of overdrive, out of weak inversion
@@ -75,10 +75,10 @@ xrlbp3a sp lbp3 vss rhigh w=0.5u l=18.695u b=7
 xrlbp3b lbp3 bp vss rhigh w=0.5u l=18.695u b=7
 
 * branch switches, side n
-xswn0 an rsel0 xn0 vss sg13_lv_nmos w=40u l=0.35u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-xswn1 an rsel1 xn1 vss sg13_lv_nmos w=80u l=0.35u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
-xswn2 an rsel2 xn2 vss sg13_lv_nmos w=160u l=0.35u ng=32 ad=30.4p as=31.9p pd=172.2u ps=182.8u
-xswn3 an rsel3 xn3 vss sg13_lv_nmos w=320u l=0.35u ng=64 ad=60.8p as=62.3p pd=344.3u ps=354.9u
+xswn0 an rsel0 xn0 vss sg13_lv_nmos w=40u l=0.35u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xswn1 an rsel1 xn1 vss sg13_lv_nmos w=80u l=0.35u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
+xswn2 an rsel2 xn2 vss sg13_lv_nmos w=160u l=0.35u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
+xswn3 an rsel3 xn3 vss sg13_lv_nmos w=320u l=0.35u ng=32 ad=60.8p as=63.8p pd=332.2u ps=352.8u
 
 * tuning devices, side n
 xtn0 mn0 gn bn vss sg13_lv_nmos w=1.125u l=1u ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
