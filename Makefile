@@ -38,9 +38,21 @@ build/seq/seq_tb.vvp: rtl/wakeseq.sv benches/seq_tb.sv
 seq_flow: build/wakeseq/wakeseq.json
 	bash flow/run.sh
 
-# every bench at tt side by side, one core each
+# every bench at tt side by side, one core each; each run is listed once it has printed its figures, and
+# signoff's own summary follows at the end
+SIM_OUT := build/signoff/characterise
+
 characterise: netlists layout
-	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(words $(TT_BENCHES))
+	@rm -rf $(SIM_OUT); mkdir -p $(dir $(SIM_OUT)); start=$$(date +%s); \
+	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(words $(TT_BENCHES)) --out $(SIM_OUT) > $(SIM_OUT).log 2>&1 & sim=$$!; \
+	shown=" "; while kill -0 $$sim 2>/dev/null; do sleep 5; \
+	    for run in $$(ls -d $(SIM_OUT)/spec/*/*/ 2>/dev/null); do \
+	        name="$$(basename $$(dirname $$run)) $$(basename $$run)"; \
+	        case "$$shown" in *" $$run "*) continue;; esac; \
+	        grep -qs ' = ' $$run/command.log $$run/post.log || continue; \
+	        echo "$$name done after $$(( $$(date +%s) - start )) s"; shown="$$shown$$run "; \
+	    done; done; \
+	wait $$sim; status=$$?; cat $(SIM_OUT).log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

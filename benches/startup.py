@@ -10,7 +10,7 @@ from kurbiq.ngspice import Session, SimulationError, signoff_environment
 
 CURRENTS = ["iota1", "iota2"] + [f"ifb{k}" for k in range(1, 9)]
 OUTPUTS = {"ota1": ("xdut.o1p", "xdut.o1n"), "ota2": ("outp", "outn")}
-RAMP_END, SLEEP, BIAS_ON, AMP_ON, STOP = 1e-6, 10e-6, 20e-6, 21e-6, 30e-6
+RAMP_END, SLEEP, BIAS_ON, AMP_ON, STOP = 1e-6, 6e-6, 10e-6, 11e-6, 17e-6
 
 STIMULUS = f"""
 .param code=7 rc_code={fixture.BANDWIDTH_CODE} vctl_set={fixture.VCTL_MID} vicm={fixture.INPUT_CM}
@@ -43,13 +43,13 @@ def main():
         biquad = probe.cut(biquad, "xbias", net, f"{net}_sink")
         meters.append(f"vmeter_{net} {net} {net}_sink 0")
     biquad = probe.add(biquad, *meters)
-    deck = (f"* kurbiq start-up bench\n.include {header}\n.include {netlist}\n{biquad}\n{STIMULUS}\n"
+    deck = (f"* kurbiq start-up bench\n.include {header}\n.include {netlist}\n{biquad}\n{STIMULUS}\n{fixture.SOLVER}\n"
             f".include {fixture.ROOT / 'benches' / 'common.sp'}\n.end\n")
     session = Session(deck, folder)
     try:
         session.command("op")
         iterations = session.iterations()
-        session.command("tran 5n 30u 0 5n")
+        session.command(f"tran 5n {STOP:.6g} 0 5n")
         vectors = [f"i(v.xdut.vmeter_{net})" for net in CURRENTS]
         for name, (p, n) in OUTPUTS.items():
             session.command(f"let cm_{name} = (v({p})+v({n}))/2-v(xdut.vcm)")

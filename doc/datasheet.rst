@@ -10,8 +10,8 @@ the coarse frequency. A small sequencer (``wakeseq``) powers the filter down in 
 ``ready`` once the output has settled after a wake request.
 
 Figures in this datasheet come from the |run| unless stated otherwise. That run simulates the
-drawn ``fbamp`` as its extracted layout (capacitance only) and every other block as schematic with
-junction areas and estimated wire loads. The ``rbank`` is the schematic in every filter run.
+drawn ``rbank``, ``fbamp`` and ``capbank`` as their extracted layouts (capacitance only), and the OTA,
+the bias block and the sequencer's gates as schematic with junction areas and estimated wire loads.
 
 Block diagram
 -------------
@@ -43,7 +43,7 @@ The drawn core is shown below (``doc/core.png``).
 
 .. figure:: core.png
 
-   Drawn layout of ``rbank`` and ``fbamp`` from ``layout/core.py``, pictures by
+   Drawn layout of ``rbank``, ``fbamp`` and ``capbank`` from ``layout/core.py``, pictures by
    ``layout/picture.py``.
 
 Pins
@@ -186,6 +186,12 @@ gain at 10 kHz.
 
 .. include:: datasheet_table.rst
    :end-before: .. specification table
+
+A trim made once holds only at its temperature, because rppd and the tuning transistors drift while
+the codes and ``vctl`` stay. Trimmed at |drift_corner| and 27 C to |drift_fc|, the same setting gives
+|drift_fc_cold| at -20 C (|drift_cold|) and |drift_fc_hot| at 85 C (|drift_hot|) on the same models,
+from the ``tune`` bench of the |run|. A chip that trims once at test must budget this drift against
+the 2% cutoff tolerance, or trim again in use.
 
 Wake-up and sleep
 -----------------

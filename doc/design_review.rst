@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before design work, on the specification and the plan alone, by reading and
 hand calculation. A second reading of the plan added case 9. Cases 10 to 14 come from a review of the
-first landed circuit and of its CI run. The table keeps each fault with its
+first landed circuit and of its CI run, and cases 15 to 19 from a review of the corners, the drawn
+core, the model and the flow. The table keeps each fault with its
 failing case, its severity, the fix in the design and the test or run that covers it.
 
 .. list-table::
@@ -118,3 +119,36 @@ failing case, its severity, the fix in the design and the test or run that cover
      - cutoff row
      - The tolerance of 0.40 V +/- 5 mV is kept and shown without a new trim.
      - rows cutoff_error_input_cm and hd3_input_cm at every corner; ``tune`` at the crossings.
+   * - 15
+     - Row 3 was read on the ``rbank`` schematic. The extracted bank holds each of its 108 resistor
+       bodies as a node tied to ground only through 1e15 Ohm, and the noise bench on it took 1675 s at
+       tt.
+     - noise row not met as written
+     - Every filter bench runs the extracted ``rbank``, ``fbamp`` and ``capbank``, with ``rshunt=1e12``
+       in the simulator options.
+     - every filter bench at every corner; one whole run of the schematic with and without the option
+       (``doc/failures.rst``, extracted bank crawled)
+   * - 16
+     - Every filter operating point took 766 Newton iterations of gmin stepping, and on the extracted
+       blocks CI would pass 40 minutes.
+     - CI time
+     - Each command bench solves its first operating point from zero and starts every later analysis
+       from it (nodesets on the amplifier and bias nodes, KLU for all but ``.noise``).
+     - ``op_iterations`` printed by every command bench; the CI time in the README
+   * - 17
+     - A trim made at tt and 27 C moves the cutoff by about +1.9% at -20 C and -2.7% at 85 C.
+     - none of the rows, which trim at every corner; a chip trimmed once at test
+     - The datasheet quotes the drift. The on-chip tuning loop of later work removes it.
+     - ``tune`` at tt prints the cutoff at -20 and 85 C without a new trim
+   * - 18
+     - The specification limits the coarse steps to 8%, and no bench measured them.
+     - coarse-step requirement unread
+     - Rows ``coarse_step`` (the filter's cutoff steps at the trimmed ``vctl``) and ``capbank_step``
+       (the drawn bank's capacitance steps).
+     - ``tune`` and ``capbank_block`` at every corner of their configurations
+   * - 19
+     - The feedback amplifier's margin is 58.3 degrees in the filter at ff_hot and 57.7 degrees alone
+       on its extracted netlist, against 55.
+     - margin
+     - Not changed yet. The figures on three extracted blocks are in the README.
+     - ``fbamp_loop`` and ``fbamp_block``

@@ -64,6 +64,23 @@ Closed-loop sag
    A lead capacitor across RfB alone sagged the closed-loop response to 3.9 MHz. A capacitive divider
    across RfA and RfB (338 and 152 fF) restores a flat response to 10 MHz.
 
+Switch fingers slowed every filter run
+   Magic's extraction writes every finger as a transistor of its own, and the bank's branch switches
+   were drawn in 5 um fingers, so each extracted bank held 250 PSP transistors against 16 instances in
+   its schematic. With four banks in the filter their evaluation was about a third of the cost of every
+   Newton iteration, and CI passed its 30-minute aim. The switches are now drawn in 10 um fingers, the
+   widest that this project allows (see "Wide fingers gave nonsense currents"), with the same W and L.
+   The extracted bank holds 130 transistors, an operating point of the filter at tt costs 12.2 instead of
+   17.7 ms an iteration, and the bank's HD3 at ss_cold went from -65.2 to -68.0 dBc
+   (``signoff run signoff/rbank.toml``).
+
+Via spacing in the wider switch row
+   Packed from the left edge, the first switch pair's source tap and the first resistor drop put their
+   Via2 cuts 0.19 um apart on one track (V2.b), and the rhigh row's end dummy put its tie cut 0.25 um from
+   the first array's dummy cut (V1.b). The switch pairs are now spread with half a gap at each end, and
+   the rhigh row keeps 1 um clear at both ends. The wiring checker in ``layout/rbank.py`` could not see
+   either, because both pairs of cuts shared a net.
+
 Capacitor bank and bias
 -----------------------
 
@@ -83,6 +100,21 @@ Bias-leg switch
 Buffer phase margin
    Moving the buffers to L = 2 um cut the ``vcm`` buffer's margin to 59 degrees at ff_hot. Larger nulling
    resistors give at least 76 degrees at the four corners.
+
+Pin outside its metal
+   The first ``vss`` pin of the drawn capacitor bank was 0.3 um tall on a ptap strip whose Metal1 is
+   0.26 um tall, and DRC reported two Pin.e errors. The pin is now 0.2 um square.
+
+Coupling between the section top nets
+   The first extraction of the drawn bank had 81 fF between ``top0`` and ``top8``, whose Metal4 tracks
+   ran 0.3 um apart through six gaps of the array and sat side by side in the channel below it. The
+   slots were reordered with ``top4`` between the two and the channel tracks spaced 1.2 um apart,
+   which brings every coupling between top nets to 26 fF or less.
+
+Area of the first floorplan
+   An array of 5 rows and 8 columns left a band of 208 x 53 um under it nearly empty around the lead
+   resistors. With 8 rows and 5 columns, in the same centroid scheme, the cell shrank from 36,307 to
+   32,737 um^2.
 
 Filter
 ------
@@ -162,3 +194,33 @@ Noise spectrum read from the wrong plot
    ngspice numbers its plots across every analysis of a session, so after the trim's ac runs there was
    no ``noise1`` and the bench stopped at every corner, and the model's second OTA was fitted to the
    first OTA's spectrum. Both now take the plot before the integrated one (``setplot previous``).
+
+Extracted bank crawled
+   With the extracted ``rbank`` in the filter, one operating point and ac sweep took about ten minutes
+   and the ``noise`` bench 1675 s at tt. Magic's netlist holds each of the bank's 108 resistor bodies as
+   a node of its own, coupled by capacitance and tied to ground only through 1e15 Ohm. ``rshunt=1e12``
+   in the filter's simulator options ties every node through 1e12 Ohm instead, and ``noise`` on the
+   extracted bank took 150 s with the same 41.5081 uV. RSHUNT_COMPARISON
+
+Operating points found only by gmin stepping
+   Every operating point of the filter took 766 to 1015 Newton iterations of dynamic gmin stepping (6 to
+   7 s at tt on the schematic, 17 s with the three drawn blocks extracted), and direct Newton ended in
+   NaN. The kit's PSP103 and r3_cmc models are OSDI code without voltage limiting, so from a zero start
+   Newton overshoots on every high-gain loop: block by block, the bias block converges directly only
+   with both of its buffers removed, the OTA only with its common-mode node held, and the fbamp on a bank
+   not at all. The warnings of voltages beyond ``vmax`` in rhigh are a symptom, since iterates passed
+   1e10 V. No node of the circuit floats except the inner nodes of switched-off capacitor sections and
+   of the decoder's gate stacks, so nothing in the circuit was changed. ngspice sets the circuit up again
+   from a zero solution for every analysis that the front end starts, so a search paid this cost for
+   each of its 60 ac runs. Each command bench now solves its first operating point from zero and loads
+   its deck again with that point as ``.nodeset`` lines (``Session.start``), and every later analysis
+   converges in about 30 iterations. Three traps were met on the way. A nodeset on every node sent the
+   first analysis after a code change back to gmin stepping, because the inner nodes of a section just
+   switched off were held far from their new value, so the banks' inner nodes and the code nets are left
+   free. ngspice clears every other entry of each held node's matrix row at every held iteration by a
+   search of the row, which cost about 1 s an iteration for 1579 held nodes on the extracted filter, so
+   only the 400 nodes of the amplifiers, the bias block and the top level are held, and the decks use
+   KLU, which searches faster (3.4 instead of 10.9 s an ac run at tt). KLU can hold a nodeset only on a
+   node that already has a diagonal entry, which ``rshunt`` gives every node, and ``.noise`` needs
+   Sparse, so the ``noise`` and ``model`` benches switch back before it.
+

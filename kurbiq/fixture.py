@@ -23,7 +23,8 @@ TONE_HZ = 200e3
 # node costs each held iteration a search of its matrix row.
 LOOSE_NODES = re.compile(r"(^|\.)x(r\w+|c\d\w*|dec\d)\.|(^|\.)(cc\d|rc\d|rsel\d)(_s)?$")
 
-# klu solves the nodeset start about three times faster than Sparse; .noise needs Sparse
+# klu holds the start's nodesets about three times faster than Sparse, but only on nodes that have a
+# diagonal entry, which the configuration's rshunt gives every node; .noise needs Sparse
 SOLVER = ".options klu"
 NOISE_SOLVER = "option sparse"
 

@@ -104,7 +104,7 @@ class Session:
         """Solves the first operating point from zero and returns its Newton iterations.
 
         Every analysis that the front end starts sets the circuit up again from a zero solution, and from
-        there only dynamic gmin stepping finds this filter's point. So the deck is then sourced once more
+        there only dynamic gmin stepping finds the filter's point. So the deck is then sourced once more
         with every node's voltage as a .nodeset, and each later analysis starts from this point. Nodes that
         match loose are left free, because a nodeset far from their new value (a capacitor section that a
         code change has just switched off) sends the iteration back to gmin stepping."""
@@ -117,8 +117,10 @@ class Session:
                      "unset wr_vecnames", "unset wr_singlescale")
         if not values.exists():
             raise SimulationError(f"ngspice wrote no {values.name}")
-        names, numbers = values.read_text().splitlines()[:2]
-        nodesets = nodeset_lines(names.split(), numbers.split(), loose)
+        lines = values.read_text().splitlines()
+        if len(lines) != 2:
+            raise SimulationError(f"{values.name} holds {len(lines)} lines, not the names and one point")
+        nodesets = nodeset_lines(lines[0].split(), lines[1].split(), loose)
         (self.folder / "start_nodeset.sp").write_text("\n".join(nodesets) + "\n")
 
         text = self.deck.read_text()

@@ -167,3 +167,21 @@ def test_a_corner_without_a_value_says_so():
     cells = plots.corner_cells({"max": -55}, [("tt", -83.8)], ["tt", "ss_cold", "ff_hot"],
                                printed=lambda corner: -90.0 if corner == "ff_hot" else None)
     assert cells == {"tt": "-83.8", "ss_cold": "no value", "ff_hot": "-90 (printed)"}
+
+
+def test_drift_figures_keep_their_signs(tmp_path):
+    folder = synthetic_run(tmp_path)
+    (folder / "spec" / "tune" / "tt" / "command.log").write_text(
+        "fc_mhz = 1.0001\nfc_m20c_mhz = 1.0163\nfc_85c_mhz = 0.9757\nfc_drift_m20c_pct = 1.62\nfc_drift_85c_pct = -2.44\n")
+    lines = plots.drift_figures(plots.Run(folder, label="synthetic run"))
+    assert ".. |drift_fc_cold| replace:: 1.0163 MHz" in lines
+    assert ".. |drift_fc_hot| replace:: 0.9757 MHz" in lines
+    assert ".. |drift_cold| replace:: +1.62%" in lines
+    assert ".. |drift_hot| replace:: -2.44%" in lines
+
+
+def test_drift_figures_need_both_temperatures(tmp_path):
+    folder = synthetic_run(tmp_path)
+    (folder / "spec" / "tune" / "tt" / "command.log").write_text("fc_mhz = 1.0\nfc_m20c_mhz = 1.01\n")
+    with pytest.raises(plots.InputError):
+        plots.drift_figures(plots.Run(folder, label="synthetic run"))

@@ -77,20 +77,27 @@ Rows still open, with their reasons, are listed in `signoff/pending`.
 
 ## Drawn cells
 
-`rbank` and `fbamp` are drawn by `layout/core.py` (run with `$PYTHON_EXE`, or `make layout`) from the kit's
-PCells into `build/layout/`. Each is signed off alone as a block of kind `analog` (`signoff/rbank.toml`,
-`signoff/fbamp.toml`): zero DRC errors, an LVS match and a capacitance-only extraction, on which the
-bank's HD3 (`bank`) and the feedback amplifier's loop (`fbamp_block`) are simulated. The pictures are
-written by `layout/picture.py`.
+`rbank`, `fbamp` and `capbank` are drawn by `layout/core.py` (run with `$PYTHON_EXE`, or `make layout`)
+from the kit's PCells into `build/layout/`. Each is signed off alone as a block of kind `analog`
+(`signoff/rbank.toml`, `signoff/fbamp.toml`, `signoff/capbank.toml`): zero DRC errors, an LVS match and a
+capacitance-only extraction, on which the bank's HD3 (`bank`), the feedback amplifier's loop
+(`fbamp_block`) and the capacitor bank's steps (`capbank_block`) are simulated. Every filter bench runs
+the three extracted netlists. The pictures are written by `layout/picture.py`.
 
 | Cell | Size | Area | Picture |
 |---|---|---|---|
-| `rbank` | 201.31 x 86.26 um | 17,364 um^2 | `doc/rbank_layout.png` |
+| `rbank` | 173.43 x 91.26 um | 15,826 um^2 | `doc/rbank_layout.png` |
 | `fbamp` | 55.2 x 117.6 um | 6,492 um^2 | `doc/fbamp_layout.png` |
+| `capbank` | 143.93 x 227.45 um | 32,737 um^2 | `doc/capbank_layout.png` |
 
 In `rbank` the p and n halves of every branch sit side by side in one orientation, the rppd of a
 branch are equal segments with a dummy at each end, and the linearising rhigh units of both halves
 alternate. In `fbamp` the input pair, its folding sinks and the top mirror are each in common centroid.
+In `capbank` the 39 units form one array of 8 rows and 5 columns (one spare unit is shorted to `out`)
+inside a ring of 30 dummy units on `vss`. Every binary section has its centroid at the array's centre
+except the single unit, which sits half a pitch below it. The lead resistors lie in one group under the
+array with a dummy stripe at each end, and the section switches below them. In the extracted bank `out`
+carries 247 fF of wiring (130 fF of it to the substrate) and `vg` 24 fF.
 
 ## Use
 
@@ -98,8 +105,8 @@ Two commands build and judge everything:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer's gate netlist and characterises the filter at tt with every bench |
-| `make test` | what CI runs (`.ci/run` installs the packages first): the gate netlist, the drawn cells, pytest, then `signoff run` on every configuration in `signoff/` (`fbamp`, `kurbiq`, `rbank`) side by side over its corners, then the open items |
+| `make` | builds the sequencer's gate netlist and the drawn cells, and characterises the filter at tt with every bench in one `signoff sim` call, side by side, naming each bench as it ends |
+| `make test` | what CI runs (`.ci/run` installs the packages first): the gate netlist, the drawn cells, pytest, then `signoff run` on every configuration in `signoff/` (`capbank`, `fbamp`, `kurbiq`, `rbank`) side by side over its corners, then the open items |
 
 The project needs `signoff`, the sign-off tool installed on the machine, besides ngspice, Yosys,
 Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
@@ -118,6 +125,20 @@ Other targets:
 
 The datasheet is `doc/datasheet.rst`. The Python model (`kurbiq/model.py`) is built by the `model`
 bench from block runs at each corner and compared with the transistors over `vctl`.
+
+## Kit notes
+
+- Magic's extraction gives every resistor body of a drawn block a node of its own, tied to ground only
+  through 1e15 Ohm, and every transistor finger a device of its own. ngspice crawls on such nodes, so
+  `signoff/kurbiq.toml` sets `rshunt=1e12`, which ties every node through 1e12 Ohm. The fingers cost
+  every Newton iteration one PSP evaluation each.
+- The kit's PSP103 and r3_cmc models have no voltage limiting, so direct Newton from a zero start
+  overshoots on the filter's high-gain loops, and only dynamic gmin stepping finds its operating point
+  (about 900 iterations). ngspice starts every analysis from zero, so each command bench solves its
+  first point once and starts every later analysis from it with `.nodeset` lines (`Session.start` in
+  `kurbiq/ngspice.py`), holding only the amplifier, bias and top-level nodes.
+- With KLU a nodeset needs a node with a diagonal matrix entry, which `rshunt` gives every node.
+  `.noise` does not run under KLU, so the noise runs switch back to Sparse first.
 
 ## Operation
 
