@@ -189,6 +189,13 @@ Transient stops at ff_hot
    half a period of 100 kHz after ready, and ``wake`` reads the final value 12 us after wake, which
    moves the settling time at ss_cold from 3.33 to 3.32 us. Each run now takes 6 to 7 minutes a corner.
 
+Sine clock stopped the transients
+   Each 0.1 ns clock edge is two breakpoints, after each of which ngspice restarts from a step of a few
+   picoseconds, so more than half of the time points of ``main`` and ``wake`` lie on clock edges. A
+   4 MHz sine into the clock buffer, which has no breakpoints, stopped both benches at tt and ff_hot with
+   'timestep too small' within the first 7 us, on the buffer's slow crossing of its threshold. The
+   pulse clock with 0.1 ns edges stays.
+
 Noise spectrum read from the wrong plot
    The ``noise`` bench and the model's ``ota`` block deck selected the spectrum by the name ``noise1``.
    ngspice numbers its plots across every analysis of a session, so after the trim's ac runs there was
@@ -200,7 +207,20 @@ Extracted bank crawled
    and the ``noise`` bench 1675 s at tt. Magic's netlist holds each of the bank's 108 resistor bodies as
    a node of its own, coupled by capacitance and tied to ground only through 1e15 Ohm. ``rshunt=1e12``
    in the filter's simulator options ties every node through 1e12 Ohm instead, and ``noise`` on the
-   extracted bank took 150 s with the same 41.5081 uV. RSHUNT_COMPARISON
+   extracted bank took 150 s with the same 41.5081 uV. Two whole runs of every filter
+   bench on the schematic at every corner, one with the option and KLU and one without it on Sparse
+   (``signoff sim signoff/kurbiq.toml ... --schematic`` on the benches of this design, with ``hd3``
+   still settling a whole period), moved no row by more than 0.1% or 0.1 dB, except in five places.
+   Three are figures near zero whose absolute change is below 0.0002 percentage points (cutoff error at
+   ff_hot 7.26e-5 against 7.27e-5%, Q error at tt 0.0125 against 0.0127%, Q of mismatch sample 6
+   0.0035 against 0.0037%), and the OTA common-mode start-up at ss_cold moved by 3 ns (1.4293 against
+   1.4263 us), less than one time step. HD3 at ff_hot moved by 0.19 dB at -89.8 dBc and, with the input
+   common mode moved, by 0.38 dB at -93.9 dBc, where the transient's own error is of that order; the
+   worst corner (ss_cold, -67.0 dBc) moved by 0.03 dB. The model's agreement at ss_cold was 0.41% with
+   the option and 23.2% without it, because without it its OTA block deck found no operating point:
+   every stepping method failed, and the pseudo-transient that ngspice falls back on ended at output
+   common modes of 0.295 V instead of 0.409 V. The run without the option had to use Sparse, because
+   KLU can hold a nodeset only on a node that already has a diagonal entry.
 
 Operating points found only by gmin stepping
    Every operating point of the filter took 766 to 1015 Newton iterations of dynamic gmin stepping (6 to
@@ -224,3 +244,16 @@ Operating points found only by gmin stepping
    node that already has a diagonal entry, which ``rshunt`` gives every node, and ``.noise`` needs
    Sparse, so the ``noise`` and ``model`` benches switch back before it.
 
+Code changes at ss_cold ended in a pseudo-transient
+   On the extracted filter at ss_cold the first search step from code 7 to code 1, started from the
+   nodesets, failed direct Newton, both gmin steppings and source stepping, and ngspice took the end of
+   a 4,400-iteration pseudo-transient as the operating point (2.5 minutes, and in the model's OTA block
+   deck without ``rshunt`` the wrong point). The nodes that did not converge are the top plates of the
+   sections just switched off, held only by leakage and ``rshunt`` at -20 C, whose Newton steps stayed
+   near 6 uV against the default ``vntol`` of 1 uV. Holding them at their old values or allowing 400
+   iterations did not help. The search decks now set ``vntol`` to 10 uV, and the same step converged in
+   35 iterations, with the output common mode 79 uV from the pseudo-transient's. As a safety net, a
+   started session runs an analysis that still ends in the pseudo-transient again on the circuit without
+   its start, from zero, with the state that the bench had set, and fails if that too needs it. The first
+   operating point of every session is solved on Sparse, because KLU's gmin stepping needed the
+   pseudo-transient for the OTA loop bench at ss_cold where Sparse did not.

@@ -28,6 +28,11 @@ LOOSE_NODES = re.compile(r"(^|\.)x(r\w+|c\d\w*|dec\d)\.|(^|\.)(cc\d|rc\d|rsel\d)
 SOLVER = ".options klu"
 NOISE_SOLVER = "option sparse"
 
+# The top plates of switched-off capacitor sections are held only by leakage and rshunt, and at -20 C
+# their Newton steps never fall below the default 1 uV of vntol, so after a code change an operating
+# point started from the nodesets needed ngspice's pseudo-transient. 10 uV lets it converge.
+SEARCH_TOLERANCE = ".options vntol=1e-5"
+
 PARAMETERS = (".param code=7 rc_code={bandwidth} vctl_set={vctl} vicm={vicm} vin_ac=1 vin_tone=0 "
               "f_tone={tone:g} vin_step=0 t_step=0.2u")
 
@@ -38,7 +43,7 @@ def biquad_deck(title, header, netlist, biquad=None, extra="", **start):
     values.update(start)
     biquad = biquad if biquad is not None else (ROOT / "spice" / "biquad.sp").read_text()
     benches = ROOT / "benches"
-    return (f"* {title}\n.include {header}\n.include {netlist}\n{biquad}\n{PARAMETERS.format(**values)}\n{SOLVER}\n"
+    return (f"* {title}\n.include {header}\n.include {netlist}\n{biquad}\n{PARAMETERS.format(**values)}\n{SOLVER}\n{SEARCH_TOLERANCE}\n"
             f".include {benches / 'supplies.sp'}\n.include {benches / 'common.sp'}\n.include {benches / 'biquad_input.sp'}\n{extra}\n.end\n")
 
 

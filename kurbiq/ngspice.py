@@ -18,6 +18,16 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.M)
 END = re.compile(r"^\.end\s*$", re.M | re.I)
 
+# commands that set the circuit's state, which a fresh copy of the circuit must see again
+STATE = re.compile(r"^\s*(alter|alterparam|altermod|option|reset)\b", re.I)
+ANALYSIS = re.compile(r"^\s*(op|ac|dc|noise|tran)\b", re.I)
+
+# every stepping method failed, and ngspice took the end of a pseudo-transient as the operating point
+PSEUDO_TRANSIENT = re.compile(r"^Note: Transient op started", re.M)
+
+# gmin stepping from zero, which KLU fails where Sparse succeeds
+ZERO_START = "option sparse"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -40,11 +50,31 @@ class Session:
         self.deck.write_text(deck)
         self.log = open(self.folder / "search.log", "w")
         self.count = 0
+        self.state = []
+        self.started = None
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command("set num_threads=1", f"source {self.deck.name}")
 
     def command(self, *lines):
+        """Runs a batch of commands. In a started session, an analysis whose operating point only the
+        pseudo-transient found is run again on the circuit without its start, from zero."""
+        text = self.send(*lines)
+        if self.started is not None and PSEUDO_TRANSIENT.search(text) and any(map(ANALYSIS.match, lines)):
+            text = self.from_zero(lines)
+        self.state += [line for line in lines if STATE.match(line)]
+        return text
+
+    def from_zero(self, lines):
+        self.send("remcirc", f"source {self.deck.name}", *self.state, ZERO_START)
+        text = self.send(*lines)
+        if PSEUDO_TRANSIENT.search(text):
+            raise SimulationError(f"only a pseudo-transient found the operating point, from the start and from "
+                                  f"zero (after {'; '.join(lines)})")
+        self.send("remcirc", f"source {self.started.name}", *self.state, *filter(STATE.match, lines))
+        return text
+
+    def send(self, *lines):
         self.count += 1
         marker = f"end-of-batch-{self.count}"
         for line in lines + (f"echo {marker}",):
@@ -108,7 +138,8 @@ class Session:
         with every node's voltage as a .nodeset, and each later analysis starts from this point. Nodes that
         match loose are left free, because a nodeset far from their new value (a capacitor section that a
         code change has just switched off) sends the iteration back to gmin stepping."""
-        self.command("op")
+        if PSEUDO_TRANSIENT.search(self.command(ZERO_START, "op")):
+            raise SimulationError("only a pseudo-transient found the first operating point")
         count = self.iterations()
         values = self.folder / "start.txt"
         if values.exists():
@@ -130,6 +161,7 @@ class Session:
         warm = self.folder / "search_started.sp"
         warm.write_text(text[:ends[-1].start()] + ".include start_nodeset.sp\n" + text[ends[-1].start():])
         self.command("remcirc", f"source {warm.name}")
+        self.state, self.started = [], warm
         return count
 
     def alter(self, **parameters):

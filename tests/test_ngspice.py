@@ -69,3 +69,48 @@ def test_nodesets_leave_out_internal_nodes_and_branches():
 def test_nodesets_refuse_a_garbled_point(names, numbers):
     with pytest.raises((SimulationError, ValueError)):
         nodeset_lines(names, numbers)
+
+
+def pseudo_transient_on(run, calls):
+    """Makes the session's next analyses report ngspice's pseudo-transient fallback, as many times as asked."""
+    send = run.send
+
+    def faked(*lines):
+        text = send(*lines)
+        if calls and any(line.strip() == "op" for line in lines):
+            calls.pop()
+            text += "Note: Transient op started\nNote: Transient op finished successfully\n"
+        return text
+
+    run.send = faked
+
+
+def test_a_pseudo_transient_is_solved_again_from_zero(tmp_path):
+    run = session(tmp_path, "divider_chain.sp")
+    try:
+        run.start()
+        run.command("alter vsource dc=0.8")
+        pseudo_transient_on(run, [1])
+        run.command("op")
+        middle, = run.values("v(b)")
+        assert middle == pytest.approx(0.4, abs=2e-3)
+        log = (tmp_path / "search.log").read_text()
+        assert log.count("source search.sp") == 2 and log.count("source search_started.sp") == 2
+
+        # back on the started circuit, with the source still at 0.8 V
+        run.command("op")
+        middle, = run.values("v(b)")
+        assert middle == pytest.approx(0.4, abs=2e-3)
+    finally:
+        run.close()
+
+
+def test_a_pseudo_transient_from_zero_too_fails(tmp_path):
+    run = session(tmp_path, "divider_chain.sp")
+    try:
+        run.start()
+        pseudo_transient_on(run, [1, 1])
+        with pytest.raises(SimulationError, match="pseudo-transient"):
+            run.command("op")
+    finally:
+        run.close()

@@ -136,7 +136,12 @@ bench from block runs at each corner and compared with the transistors over `vct
   overshoots on the filter's high-gain loops, and only dynamic gmin stepping finds its operating point
   (about 900 iterations). ngspice starts every analysis from zero, so each command bench solves its
   first point once and starts every later analysis from it with `.nodeset` lines (`Session.start` in
-  `kurbiq/ngspice.py`), holding only the amplifier, bias and top-level nodes.
+  `kurbiq/ngspice.py`), holding only the amplifier, bias and top-level nodes. The top plates of
+  switched-off capacitor sections are held only by leakage, and at -20 C their Newton steps stay above
+  the default `vntol` of 1 uV, so the search decks set it to 10 uV. When every stepping
+  method fails, ngspice takes the end of a pseudo-transient as the operating point, which can be a
+  wrong one (the model's OTA block at ss_cold without `rshunt`); a started session then runs that
+  analysis again from zero, and fails if it needs the pseudo-transient there too.
 - With KLU a nodeset needs a node with a diagonal matrix entry, which `rshunt` gives every node.
   `.noise` does not run under KLU, so the noise runs switch back to Sparse first.
 
