@@ -58,7 +58,13 @@ class Session:
 
     def command(self, *lines):
         """Runs a batch of commands. In a started session, an analysis whose operating point only the
-        pseudo-transient found is run again on the circuit without its start, from zero."""
+        pseudo-transient found is run again on the circuit without its start, from zero.
+
+        The plots of earlier analyses are destroyed before a batch that holds an analysis, because each ac
+        plot of the extracted filter keeps every node (about 20 MB), and a search of 60 runs beside seven
+        others reached ngspice's limit on its data."""
+        if any(map(ANALYSIS.match, lines)):
+            self.send("destroy all")
         text = self.send(*lines)
         if self.started is not None and PSEUDO_TRANSIENT.search(text) and any(map(ANALYSIS.match, lines)):
             text = self.from_zero(lines)
