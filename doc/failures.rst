@@ -193,8 +193,9 @@ Sine clock stopped the transients
    Each 0.1 ns clock edge is two breakpoints, after each of which ngspice restarts from a step of a few
    picoseconds, so more than half of the time points of ``main`` and ``wake`` lie on clock edges. A
    4 MHz sine into the clock buffer, which has no breakpoints, stopped both benches at tt and ff_hot with
-   'timestep too small' within the first 7 us, on the buffer's slow crossing of its threshold. The
-   pulse clock with 0.1 ns edges stays.
+   'timestep too small' within the first 7 us, on the buffer's slow crossing of its threshold, and a
+   smooth clock of 0.1 ns edges (a behavioural source, the hyperbolic tangent of a high-gain sine) stopped
+   ``wake`` at tt after 2.3 us the same way. The pulse clock with 0.1 ns edges stays.
 
 Noise spectrum read from the wrong plot
    The ``noise`` bench and the model's ``ota`` block deck selected the spectrum by the name ``noise1``.
