@@ -253,9 +253,8 @@ trimmed ``vctl``. The noise is from ``.noise`` and is referred to the input.
 
    HD3 against ``vctl`` at the low end, the trimmed setting and the high end of the control span.
 
-Row 3 of the specification asks for the noise with the extracted bank. The filter runs use the
-``rbank`` schematic for the reason given in the ``rbank_extracted`` entry of ``signoff/pending``, so
-the noise figures here are not yet from the extracted bank.
+The noise figures are from ``.noise`` on the extracted ``rbank``, ``fbamp`` and ``capbank``, as row 3
+of the specification asks.
 
 Model
 -----

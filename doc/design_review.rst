@@ -134,7 +134,8 @@ failing case, its severity, the fix in the design and the test or run that cover
      - CI time
      - Each command bench solves its first operating point from zero and starts every later analysis
        from it (nodesets on the amplifier and bias nodes, KLU for all but ``.noise``).
-     - ``op_iterations`` printed by every command bench; the CI time in the README
+     - ``op_iterations`` printed by every command bench; ``.ci/run`` on a clean clone in 1522 s on the
+       three extracted blocks (README)
    * - 17
      - A trim made at tt and 27 C moves the cutoff by about +1.9% at -20 C and -2.7% at 85 C.
      - none of the rows, which trim at every corner; a chip trimmed once at test
@@ -150,5 +151,6 @@ failing case, its severity, the fix in the design and the test or run that cover
      - The feedback amplifier's margin is 58.3 degrees in the filter at ff_hot and 57.7 degrees alone
        on its extracted netlist, against 55.
      - margin
-     - Not changed yet. The figures on three extracted blocks are in the README.
+     - Not changed yet. On the three extracted blocks the margin is 58.9 degrees in the filter and
+       57.9 degrees alone, both at ff_hot.
      - ``fbamp_loop`` and ``fbamp_block``

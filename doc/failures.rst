@@ -68,7 +68,7 @@ Switch fingers slowed every filter run
    Magic's extraction writes every finger as a transistor of its own, and the bank's branch switches
    were drawn in 5 um fingers, so each extracted bank held 250 PSP transistors against 16 instances in
    its schematic. With four banks in the filter their evaluation was about a third of the cost of every
-   Newton iteration, and CI passed its 30-minute aim. The switches are now drawn in 10 um fingers, the
+   Newton iteration, and the CI time estimated from single benches passed its 30-minute aim. The switches are now drawn in 10 um fingers, the
    widest that this project allows (see "Wide fingers gave nonsense currents"), with the same W and L.
    The extracted bank holds 130 transistors, an operating point of the filter at tt costs 12.2 instead of
    17.7 ms an iteration, and the bank's HD3 at ss_cold went from -65.2 to -68.0 dBc
@@ -225,9 +225,10 @@ Extracted bank crawled
 
 Operating points found only by gmin stepping
    Every operating point of the filter took 766 to 1015 Newton iterations of dynamic gmin stepping (6 to
-   7 s at tt on the schematic, 17 s with the three drawn blocks extracted), and direct Newton ended in
-   NaN. The kit's PSP103 and r3_cmc models are OSDI code without voltage limiting, so from a zero start
-   Newton overshoots on every high-gain loop: block by block, the bias block converges directly only
+   7 s at tt on the schematic, 17 s with the three drawn blocks extracted and the bank's switches in
+   5 um fingers), and direct Newton ended in NaN. The kit's PSP103 and r3_cmc models are OSDI code
+   without voltage limiting, so from a zero start Newton overshoots on every high-gain loop. Block by
+   block, the bias block converges directly only
    with both of its buffers removed, the OTA only with its common-mode node held, and the fbamp on a bank
    not at all. The warnings of voltages beyond ``vmax`` in rhigh are a symptom, since iterates passed
    1e10 V. No node of the circuit floats except the inner nodes of switched-off capacitor sections and
