@@ -47,9 +47,8 @@ def main():
             f".include {fixture.ROOT / 'benches' / 'common.sp'}\n.end\n")
     session = Session(deck, folder)
     try:
-        session.command("op")
-        iterations = session.iterations()
         session.command(f"tran 5n {STOP:.6g} 0 5n")
+        iterations = session.iterations()
         vectors = [f"i(v.xdut.vmeter_{net})" for net in CURRENTS]
         for name, (p, n) in OUTPUTS.items():
             session.command(f"let cm_{name} = (v({p})+v({n}))/2-v(xdut.vcm)")

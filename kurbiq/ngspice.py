@@ -16,6 +16,7 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 
 
 ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.M)
+TRANSIENT_ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(\d+)\s*$", re.M)
 END = re.compile(r"^\.end\s*$", re.M | re.I)
 
 # commands that set the circuit's state, which a fresh copy of the circuit must see again
@@ -63,10 +64,11 @@ class Session:
         The plots of earlier analyses are destroyed before a batch that holds an analysis, because each ac
         plot of the extracted filter keeps every node (about 20 MB), and a search of 60 runs beside seven
         others reached ngspice's limit on its data."""
-        if any(map(ANALYSIS.match, lines)):
+        analysis = any(map(ANALYSIS.match, lines))
+        if analysis:
             self.send("destroy all")
         text = self.send(*lines)
-        if self.started is not None and PSEUDO_TRANSIENT.search(text) and any(map(ANALYSIS.match, lines)):
+        if analysis and self.started is not None and PSEUDO_TRANSIENT.search(text):
             text = self.from_zero(lines)
         self.state += [line for line in lines if STATE.match(line)]
         return text
@@ -130,11 +132,12 @@ class Session:
         return [float(value) for value in found]
 
     def iterations(self):
-        """Newton iterations of the circuit's analyses so far."""
-        found = ITERATIONS.findall(self.command("rusage totiter"))
-        if len(found) != 1:
+        """Newton iterations of the circuit's operating points so far, those of transient time points left out."""
+        text = self.command("rusage totiter traniter")
+        total, transient = ITERATIONS.findall(text), TRANSIENT_ITERATIONS.findall(text)
+        if len(total) != 1 or len(transient) != 1:
             raise SimulationError("rusage printed no iteration count")
-        return int(found[0])
+        return int(total[0]) - int(transient[0])
 
     def start(self, loose=None):
         """Solves the first operating point from zero and returns its Newton iterations.

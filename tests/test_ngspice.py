@@ -114,3 +114,16 @@ def test_a_pseudo_transient_from_zero_too_fails(tmp_path):
             run.command("op")
     finally:
         run.close()
+
+
+def test_iterations_leave_out_the_transient_time_points(tmp_path):
+    run = session(tmp_path, "divider_chain.sp")
+    try:
+        run.command("op")
+        alone = run.iterations()
+        run.command("tran 1n 200n")
+        total = int(re.search(r"Total iterations = (\d+)", run.command("rusage totiter"))[1])
+        assert run.iterations() == 2 * alone
+        assert total > 2 * alone + 100
+    finally:
+        run.close()
