@@ -259,3 +259,11 @@ Code changes at ss_cold ended in a pseudo-transient
    its start, from zero, with the state that the bench had set, and fails if that too needs it. The first
    operating point of every session is solved on Sparse, because KLU's gmin stepping needed the
    pseudo-transient for the OTA loop bench at ss_cold where Sparse did not.
+
+Searches ran out of ngspice's data space in CI
+   In the first whole CI run on the three extracted blocks, ``tune`` at tt and ss_hot stopped with
+   'ngspice ended during: ac' after ngspice warned that its data neared its limit (4.7 of 4.9 GB). Every
+   ac run kept a plot of every node of the extracted filter, and 60 of them beside seven other
+   simulations used up the machine's memory. A session now destroys the earlier plots before each
+   analysis, since the benches read every result into Python first, and each ngspice stayed under
+   200 MB in the next CI run.
