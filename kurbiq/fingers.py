@@ -1,0 +1,120 @@
+"""Joins the fingers of an extracted netlist into one transistor instance each.
+
+Magic writes every finger of a drawn transistor as a device of its own, so a 160-finger input pair costs
+ngspice 160 model evaluations an iteration. Fingers on the same gate, bulk and source-drain pair, of one
+model, length and width, are exactly parallel. They become one instance of m fingers with the mean junction
+areas and perimeters, which carries the same currents and charges because junctions are linear in area and
+perimeter. A single instance of the summed width and ng fingers would not: PSP103 then takes 1 fF less of a
+10 um finger's drain capacitance. Every other line, the wiring capacitance included, is kept as it is."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+TRANSISTOR = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
+AVERAGED = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+class FingerError(ValueError):
+    pass
+
+
+def value(text):
+    """A SPICE number with its scale suffix, such as 2.5u or 1e-12."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise FingerError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def written(name, number):
+    unit, scale = ("p", 1e12) if name in ("ad", "as") else ("u", 1e6)
+    return f"{number * scale:.8g}{unit}"
+
+
+def _transistor(words):
+    """(nodes, model, parameters) of a transistor instance, or None for any other line."""
+    model = next((k for k, word in enumerate(words) if TRANSISTOR.fullmatch(word)), None)
+    if model is None:
+        return None
+    if model != 5:
+        raise FingerError(f"{words[0]} has {model - 1} nodes, not 4")
+    parameters = {}
+    for word in words[6:]:
+        name, equals, text = word.partition("=")
+        if not equals:
+            raise FingerError(f"{words[0]}: {word} is no parameter")
+        parameters[name.lower()] = text
+    missing = [name for name in AVERAGED + ("w", "l") if name not in parameters]
+    if missing:
+        raise FingerError(f"{words[0]} lacks {' '.join(missing)}")
+    return words[1:5], words[5], parameters
+
+
+def merge(text):
+    """The netlist text with parallel fingers joined; returns (text, fingers before, instances after)."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    groups, order, fingers = {}, [], 0
+    for line in lines:
+        words = line.split()
+        found = _transistor(words) if words and words[0][0].lower() == "x" else None
+        if found is None:
+            order.append(line)
+            continue
+        (drain, gate, source, bulk), model, parameters = found
+        count = round(value(parameters.pop("m", "1")))
+        fingers += count
+
+        # one orientation for each source-drain pair, so flipped fingers meet
+        sizes = {name: value(parameters[name]) for name in AVERAGED}
+        if drain > source:
+            drain, source = source, drain
+            sizes = {SWAPPED[name]: number for name, number in sizes.items()}
+        others = tuple((name, text) for name, text in parameters.items() if name not in AVERAGED)
+        key = (model.lower(), drain, gate, source, bulk, others)
+        if key not in groups:
+            groups[key] = {"name": words[0], "nodes": (drain, gate, source, bulk), "model": model,
+                           "sums": dict.fromkeys(AVERAGED, 0.0), "count": 0, "others": others}
+            order.append(key)
+        group = groups[key]
+        group["count"] += count
+        for name in AVERAGED:
+            group["sums"][name] += count * sizes[name]
+    if not fingers:
+        raise FingerError("the netlist holds no transistor")
+
+    out = []
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        group = groups[item]
+        others = " ".join(f"{name}={text}" for name, text in group["others"])
+        sizes = " ".join(f"{name}={written(name, group['sums'][name] / group['count'])}" for name in AVERAGED)
+        out.append(f"{group['name']} {' '.join(group['nodes'])} {group['model']} {others} {sizes} m={group['count']}")
+    return "\n".join(out) + "\n", fingers, len(groups)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    try:
+        text, fingers, transistors = merge(Path(args.extracted).read_text())
+    except (OSError, FingerError) as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    header = f"* generated by kurbiq/fingers.py from {args.extracted}: {fingers} fingers as {transistors} instances\n"
+    Path(args.output).write_text(header + text)
+    print(f"{args.output}: {fingers} fingers as {transistors} instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
