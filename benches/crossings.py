@@ -22,6 +22,8 @@ CONFIG = "benches/crossings.toml"
 LOCKED = "signoff/kurbiq.limits.toml"
 BLOCKS = ROOT / "benches" / "blocks"
 OUT = ROOT / "build" / "crossings"
+MERGED = ROOT / "build" / "merged"
+DRAWN = ("ota", "fbamp", "rbank", "capbank", "bias")
 
 # shortest testbench of each block, timed at tt
 SHORTEST = {"ota": "ota_tb", "fbamp": "fbamp_mismatch", "rbank": "rbank_tb", "capbank": "capbank_leak",
@@ -86,6 +88,10 @@ def corner_deck(text, corner, folder, schematics=None):
         raise CrossingError(f"the deck sets {', '.join(wrong)} not exactly once")
     if not THREADS.search(text):
         raise CrossingError("the deck does not set num_threads=1")
+
+    # the extracted cells hold resistor bodies tied to ground only through 1e15 Ohm, on which ngspice crawls
+    end = next((k for k in range(len(lines) - 1, -1, -1) if re.match(r"^\.end\s*$", lines[k], re.I)), len(lines))
+    lines.insert(end, ".options rshunt=1e12")
     return "\n".join(lines) + "\n"
 
 
@@ -192,16 +198,23 @@ def write_results(results):
 
 
 def snapshot(command):
-    """A copy of the schematics as they stand, with the date, commit and uncommitted changes beside it.
+    """A copy of the cells as they stand, with the date, commit and uncommitted changes beside it.
 
-    Other work edits spice/ while these runs go on, so every run of one call reads the same copy."""
+    Every drawn cell is copied as its extracted netlist (make merged) under its schematic's name, the rest
+    as schematics. Other work edits spice/ while these runs go on, so every run of one call reads the same
+    copy."""
     def git(*words):
         return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout
+    missing = [cell for cell in DRAWN if not (MERGED / f"{cell}.spice").exists()]
+    if missing:
+        raise CrossingError(f"no extracted netlist of {', '.join(missing)}: run make merged")
     now = time.gmtime()
     folder = OUT / "spice" / time.strftime("%Y%m%d-%H%M%S", now)
     folder.mkdir(parents=True)
     for path in (ROOT / "spice").glob("*.sp"):
         shutil.copy2(path, folder / path.name)
+    for cell in DRAWN:
+        shutil.copy2(MERGED / f"{cell}.spice", folder / f"{cell}.sp")
     (folder.parent / f"{folder.name}.diff").write_text(git("diff", "HEAD"))
     with open(OUT / "state.log", "a") as handle:
         handle.write(f"{time.strftime('%Y-%m-%d %H:%M UTC', now)}  {command}\nschematics {folder.relative_to(ROOT)}\n"
@@ -234,7 +247,10 @@ def main(argv=None):
     if missing:
         parser.error(f"no testbench: {', '.join(missing)}")
 
-    schematics = snapshot(" ".join(["benches/crossings.py", *(argv if argv is not None else sys.argv[1:])]))
+    try:
+        schematics = snapshot(" ".join(["benches/crossings.py", *(argv if argv is not None else sys.argv[1:])]))
+    except CrossingError as problem:
+        parser.error(str(problem))
     jobs = [(bench, name, known[name], schematics) for name in names for bench in benches]
     with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         results = list(pool.map(lambda item: job(*item), jobs))

@@ -49,6 +49,22 @@ def test_typical_passives_where_the_corner_names_none():
     assert lines[7] == f".include {ROOT / 'spice' / 'rbank.sp'}"
 
 
+def test_every_node_gets_its_shunt_before_the_end():
+    lines = crossings.corner_deck(DECK, TT_HIGH, ROOT / "benches" / "blocks").splitlines()
+    assert lines[-2:] == [".options rshunt=1e12", ".end"]
+
+
+def test_a_missing_extraction_stops_the_copy(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "MERGED", tmp_path / "merged")
+    monkeypatch.setattr(crossings, "OUT", tmp_path / "out")
+    (tmp_path / "merged").mkdir()
+    for cell in crossings.DRAWN[1:]:
+        (tmp_path / "merged" / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    with pytest.raises(crossings.CrossingError, match=crossings.DRAWN[0]):
+        crossings.snapshot("test")
+    assert not (tmp_path / "out").exists()
+
+
 def test_resistor_and_capacitor_sections_are_not_swapped():
     corner = {"name": "mixed", "process": "ff", "vdd": 1.08, "temp": 85, "res": "wcs", "cap": "bcs"}
     lines = crossings.corner_deck(DECK, corner, ROOT / "benches" / "blocks").splitlines()
