@@ -65,8 +65,8 @@ def tap(cell, x, kind, net):
     return device.dbbox().moved(x + 0.24, 0), [(x + 0.74, 0.5, net, -1)]
 
 
-def resistor(cell, x, kind, l, bends, nets):
-    device = kit.device(cell.layout(), kind, w="0.5u", l=f"{l}u", b=bends)
+def resistor(cell, x, kind, l, bends, nets, width=0.5):
+    device = kit.device(cell.layout(), kind, w=f"{width}u", l=f"{l}u", b=bends)
     kit.place(cell, device, x + 0.2, 0)
     pins = []
     for terminal, net in zip(boxes(device, "Metal1"), nets.split()):

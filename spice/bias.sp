@@ -27,9 +27,11 @@ Xfb8 ifb8 nb vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * constant-gm core, 5 uA a branch
 * K = 4 and 14.5 kOhm of rppd give gm R = 0.97 for the 4u/0.5u pMOS
+* The resistors are bent, with l and b chosen for model lengths of 56, 368, 77 and 38 um, because the
+* model counts a bend as shorter than its centre line.
 Xgm_p1 pg pg vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xgm_p2 ng pg gm_s vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
-Xgm_r vdd gm_s vss rppd w=1u l=56u
+Xgm_r vdd gm_s vss rppd w=1u l=13.05u b=3
 Xgm_n1 pg ng vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xgm_n2 ng ng vss vss sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xgm_clamp_p pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -48,8 +50,8 @@ Xota1 iota1 ng vss vss sg13_lv_nmos w=8u l=8u ng=4 ad=1.36p as=2.04p pd=9.36u ps
 Xota2 iota2 ng vss vss sg13_lv_nmos w=8u l=8u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
 
 * input common-mode sense, 1 MOhm each
-Xcm_rp inp cm vss rhigh w=0.5u l=368u
-Xcm_rn inn cm vss rhigh w=0.5u l=368u
+Xcm_rp inp cm vss rhigh w=0.5u l=14.685u b=23
+Xcm_rn inn cm vss rhigh w=0.5u l=14.685u b=23
 
 * vcm buffer
 * 80 um^2 input pair, output stage at the mirror's current density
@@ -61,7 +63,7 @@ Xcb_m2 cb_o cb_d vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=3.4p as=6.8p pd=20.68u 
 Xcb_out vcm cb_o vss vss sg13_lv_nmos w=40u l=2u ng=4 ad=6.8p as=10.2p pd=41.36u ps=62.04u
 Xcb_load vcm pg vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 1 pF Miller, 20 kOhm null above 1/gm of the output stage
-Xcb_rz cb_o cb_z vss rppd w=1u l=77u
+Xcb_rz cb_o cb_z vss rppd w=1u l=18.3u b=3
 Xcb_cc cb_z vcm cap_cmim w=25.8u l=25.8u
 Xcb_clamp_d cb_d enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xcb_clamp_o cb_o enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -78,23 +80,9 @@ Xvb_m2 vb_o vb_d vss vss sg13_lv_nmos w=20u l=2u ng=2 ad=3.4p as=6.8p pd=20.68u 
 Xvb_out vctlb vb_o vss vss sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u
 Xvb_load vctlb pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 * 1 pF Miller, 10 kOhm null
-Xvb_rz vb_o vb_z vss rppd w=1u l=38u
+Xvb_rz vb_o vb_z vss rppd w=1u l=8.55u b=3
 Xvb_cc vb_z vctlb cap_cmim w=25.8u l=25.8u
 Xvb_clamp_d vb_d enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 Xvb_clamp_o vb_o enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* wire loads
-Xw_ibias ibias vss cparasitic c=20f
-Xw_nb nb vss cparasitic c=30f
-Xw_pg pg vss cparasitic c=30f
-Xw_ng ng vss cparasitic c=20f
-Xw_kick kick vss cparasitic c=3f
-Xw_cm cm vss cparasitic c=10f
-Xw_cb_o cb_o vss cparasitic c=5f
-Xw_vb_o vb_o vss cparasitic c=5f
-Xw_vcm vcm vss cparasitic c=20f
-Xw_vctlb vctlb vss cparasitic c=20f
-Xw_iota1 iota1 vss cparasitic c=30f
-Xw_iota2 iota2 vss cparasitic c=30f
 
 .ends bias
