@@ -7,17 +7,25 @@ CONFIG := signoff/kurbiq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := main tune noise hd3 wake ota_loop fbamp_loop startup ac
 
-.PHONY: all netlists layout characterise test pytest signoff seq_tb seq_flow datasheet records clean
+.PHONY: all netlists layout merged characterise test pytest signoff seq_tb seq_flow datasheet records clean
 
 all: netlists characterise
 
 netlists: spice/wakeseq.sp
 
 # drawn leaf cells, one GDS each
-layout: build/layout/rbank.gds build/layout/fbamp.gds build/layout/capbank.gds
+layout: $(patsubst %,build/layout/%.gds,rbank fbamp capbank ota bias)
 
-build/layout/%.gds: layout/core.py layout/kit.py layout/%.py
+build/layout/%.gds: layout/core.py layout/kit.py layout/rows.py layout/%.py
 	$(PYTHON_EXE) layout/core.py $*
+
+# Magic's netlist of each drawn cell, matched to its schematic, with its fingers joined; every simulation
+# of a drawn cell runs this netlist
+merged: $(patsubst %,build/merged/%.spice,rbank fbamp capbank ota bias)
+
+build/merged/%.spice: build/layout/%.gds spice/%.sp layout/extract.toml kurbiq/fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m kurbiq.fingers build/extracted/$*.spice $@
 
 # sequencer gate netlist, the wakeseq cell's schematic
 build/wakeseq/wakeseq.json: rtl/wakeseq.sv flow/synth.tcl
@@ -42,7 +50,7 @@ seq_flow: build/wakeseq/wakeseq.json
 # signoff's own summary follows at the end
 SIM_OUT := build/signoff/characterise
 
-characterise: netlists layout
+characterise: netlists merged
 	@rm -rf $(SIM_OUT); mkdir -p $(dir $(SIM_OUT)); start=$$(date +%s); \
 	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(words $(TT_BENCHES)) --out $(SIM_OUT) > $(SIM_OUT).log 2>&1 & sim=$$!; \
 	shown=" "; while kill -0 $$sim 2>/dev/null; do sleep 5; \
@@ -59,7 +67,7 @@ pytest:
 
 # the configurations run side by side, so the drawn blocks' runs fill the cores while the filter's
 # longest benches finish; each log is printed whole afterwards
-signoff: netlists layout
+signoff: netlists merged
 	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); rm -f build/signoff/$$name.status; \
@@ -71,7 +79,7 @@ signoff: netlists layout
 	    [ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
-test: netlists layout pytest signoff
+test: netlists merged pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -5,42 +5,31 @@ import sys
 
 import numpy as np
 
-from kurbiq import fixture, loops, probe
+from kurbiq import fixture, loops, otaprobe, probe
 from kurbiq.measure import MeasureError, phase_margin, ring_peaks, worst
 from kurbiq.ngspice import Session, SimulationError, signoff_environment
 
-# instance, output nets in biquad, and the same nets seen from the top
-AMPLIFIERS = {"1": ("xota1", ["o1p", "o1n"], ["xdut.o1p", "xdut.o1n"]),
-              "2": ("xota2", ["outp", "outn"], ["outp", "outn"])}
+AMPLIFIERS = otaprobe.AMPLIFIERS
 STEP_V, STEP_AT, STEP_WINDOW, HYSTERESIS_V = 0.02, 0.2e-6, 0.3e-6, 0.2e-3
-
-
-def deck(header, netlist):
-    """biquad with a Tian probe at each OTA's output pins, and each OTA a copy broken inside its outputs."""
-    cells = netlist.read_text()
-    biquad = (fixture.ROOT / "spice" / "biquad.sp").read_text()
-    copies = []
-    for label, (instance, nets, _) in AMPLIFIERS.items():
-        biquad = loops.probed_pins(biquad, "biquad", instance, f"pin{label}", nets)
-        copies.append(loops.broken_ota(cells, label))
-        biquad = probe.swap_cell(biquad, instance, f"ota_{label}")
-    labels = [f"{kind}{label}" for label in AMPLIFIERS for kind in ("pin", "out", "stage")]
-    extra = "\n".join(copies) + loops.probe_params(labels) + "\n"
-    return fixture.biquad_deck("kurbiq ota loop bench", header, netlist, biquad, extra)
 
 
 def main():
     header, netlist, folder = signoff_environment()
-    session = Session(deck(header, netlist), folder)
+    try:
+        deck = otaprobe.deck("kurbiq ota loop bench", header, netlist, broken=True)
+    except probe.ProbeError as error:
+        print(f"ota_loop failed: {error}", file=sys.stderr)
+        return 1
+    session = Session(deck, folder)
     figures = {}
     try:
         figures["op_iterations"] = session.start(fixture.LOOSE_NODES)
-        for label, (instance, nets, nodes) in AMPLIFIERS.items():
+        for label, (instance, nets, _) in AMPLIFIERS.items():
             prefix = f"xdut.{instance}"
             inner = [f"xdut.{net}_pin{label}" for net in nets]
 
             # differential: at the pins, Cc and the CM sense with the amplifier
-            ugf, margin = loops.loop_gain(session, f"pin{label}", "xdut", nodes, True)
+            ugf, margin = otaprobe.pin_margin(session, label)
             figures[f"ota{label}_dm_ugf_mhz"] = ugf / 1e6
             figures[f"ota{label}_dm_pm_deg"] = margin
 

@@ -35,6 +35,26 @@ Differential phase margin at ss_cold
    52.6 degrees with the first compensation. Less nulling-resistor boost and Cc raised to 5.8 pF give
    58.3 degrees, at about 6 MHz of unity-gain frequency at tt.
 
+Off-grid rows in the drawn OTA
+   The first DRC run of the drawn OTA had 5 nm off-grid errors on every layer. The bent lengths of the
+   rhigh bias and sense resistors and the wake-pulse resistor (14.717, 10.769 and 13.546 um a stripe)
+   were off the 5 nm grid, and every row stacked under them inherited the offset. The lengths are now on
+   the grid (14.715, 10.77 and 13.545 um, model lengths within 0.02%), and each row's extent is rounded
+   to 0.01 um before the rows are stacked.
+
+Common-mode margin on the extracted OTA
+   At ff_hot the common-mode loop margin fell from 62.5 degrees (schematic with estimated wire loads)
+   to 57.0 degrees on the first extracted OTA, because ``cms`` carried 34 fF and ``nc`` 42 fF against 5
+   and 10 fF estimated. Both ran from the sense row at the bottom of the cell to the common-mode pair at
+   the top. The pair now sits under the input pair, which gives 27 and 36 fF and 58.0 degrees
+   (``ota_loop`` at ff_hot on a configuration with the extracted OTA).
+
+Unequal wiring on the first-stage outputs
+   ``x1`` carries about 76 fF more to ``vss`` than ``x2`` (348 against 291 fF in all), because in each
+   channel of the input pair the dummies' ``vss`` track runs beside ``x1`` only. Declaring ``tail`` a
+   quiet net moved the excess to ``x2`` and doubled the coupling to ``tail``, so it was left. Against the
+   5.8 pF Miller capacitor the imbalance is about 1%.
+
 Tuned bank and feedback amplifier
 ---------------------------------
 
@@ -100,6 +120,17 @@ Bias-leg switch
 Buffer phase margin
    Moving the buffers to L = 2 um cut the ``vcm`` buffer's margin to 59 degrees at ff_hot. Larger nulling
    resistors give at least 76 degrees at the four corners.
+
+Bent resistors read short in the model
+   The kit's model counts a bend of a 1 um rppd as about 1.27 um of length, while LVS compares the
+   2.18 um of the bend's centre line. Drawing the constant-gm resistor with the straight length's centre
+   line would have left 53.2 instead of 56 um in the model, 5% less resistance and gm R with it. The
+   bent lengths of the bias block's resistors are set from the model's own formula, which keeps 56, 77,
+   38 and 368 um.
+
+Long pull-up against the latch-up tie rule
+   The middle of the start-up pull-up's 40 um channel lies about 21.7 um from the ties at the ends of its
+   row, and the rule counts only ties in the same well. An extra well tie sits above its middle.
 
 Pin outside its metal
    The first ``vss`` pin of the drawn capacitor bank was 0.3 um tall on a ptap strip whose Metal1 is
@@ -222,6 +253,20 @@ Extracted bank crawled
    every stepping method failed, and the pseudo-transient that ngspice falls back on ended at output
    common modes of 0.295 V instead of 0.409 V. The run without the option had to use Sparse, because
    KLU can hold a nodeset only on a node that already has a diagonal entry.
+
+Fingers of the extracted cells
+   Magic writes every finger of a drawn transistor as a device of its own, so the drawn OTA alone held
+   446 transistors against 45 instances in its schematic, and each costs one PSP evaluation every Newton
+   iteration. ``kurbiq/fingers.py`` joins the fingers that share their four nets, model, width and length
+   into one instance with ``m`` and the mean junction areas and perimeters, and every simulation of a
+   drawn cell runs that netlist (``make merged``, and the cells' ``extracted`` keys). Junctions are linear
+   in area and perimeter, so the result is exact: the ``ac`` deck at tt on the three drawn cells of the
+   time, without mismatch, gave the same response within 5e-6 dB and the same cutoff to six digits, with
+   3.5 instead of 7.6 ms a Newton iteration. The first version joined fingers into one device of the
+   summed width with ``ng`` fingers, which moved the cutoff by 0.04% and Q by 0.06%, because PSP103 then
+   puts about 1 fF less on the drain of a 10 um finger than on a separate one. Copies joined by ``m``
+   share one mismatch draw in the kit's model, which scales its sigma by the total area as the
+   schematic's single instance does, but a finger's width error is drawn once for all of them.
 
 Operating points found only by gmin stepping
    Every operating point of the filter took 766 to 1015 Newton iterations of dynamic gmin stepping (6 to

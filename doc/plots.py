@@ -690,7 +690,7 @@ def main(argv=None):
         print(f"plots: {error}", file=sys.stderr)
         return 1
     hd3_limit = next(row["max"] for row in rows if row["name"] == "hd3")
-    pictures = [DOC / "rbank_layout.png", DOC / "fbamp_layout.png", DOC / "capbank_layout.png"]
+    pictures = [DOC / f"{cell}_layout.png" for cell in ("rbank", "fbamp", "capbank", "ota", "bias")]
     jobs = {
         "table": lambda: write_tables(run, args.out, args.config, args.wake_corners),
         "response": lambda: plot_response(run, args.out, args.corners or ["tt", "ss_cold", "ff_hot"]),

@@ -1,4 +1,4 @@
-"""Draws the tuned core's leaf cells, rbank, fbamp and capbank, each into a GDS of its own under build/layout/."""
+"""Draws the analog leaf cells, rbank, fbamp, capbank, ota and bias, each into a GDS of its own under build/layout/."""
 
 import argparse
 import importlib
@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import kit  # noqa: E402
 
-CELLS = ("rbank", "fbamp", "capbank")
+CELLS = ("rbank", "fbamp", "capbank", "ota", "bias")
 
 
 def main(argv=None):

@@ -4,7 +4,8 @@
 Xinv_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xinv_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * rc of about 0.5 us sets the wake pulse that presets the output pmos gates
-Xrd enb dly vss rhigh w=0.5u l=170u
+* drawn in 12 stripes, the same 170u of model length
+Xrd enb dly vss rhigh w=0.5u l=13.545u b=11
 Xcd dly vss cap_cmim w=26u l=26u
 * long channels keep the crowbar current small on the slow edge
 Xdinv_p end dly vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -42,8 +43,9 @@ Xm7n outn g2 vdd vdd sg13_lv_pmos w=70u l=0.5u ng=7 as=23.8p ad=23.8p ps=144.76u
 * the pmos is driven through cb and biased from ib through rb, corner near 130 khz
 Xcb1 g1 x1 cap_cmim w=26u l=26u
 Xcb2 g2 x2 cap_cmim w=26u l=26u
-Xrb1 ib g1 vss rhigh w=0.5u l=338u
-Xrb2 ib g2 vss rhigh w=0.5u l=338u
+* drawn in 22 stripes, the same 338u of model length
+Xrb1 ib g1 vss rhigh w=0.5u l=14.715u b=21
+Xrb2 ib g2 vss rhigh w=0.5u l=14.715u b=21
 
 * miller compensation
 * cc 5.8 pf for wt = gm1/cc near 77 mhz; rz of 1.35 kohm puts the zero near 30 mhz, left half plane
@@ -54,8 +56,9 @@ Xcc2 z2 outn cap_cmim w=62u l=62u
 
 * common-mode sense
 * 200 kohm a side loads the output little; cs keeps the sense wideband
-Xrs1 outp cms vss rhigh w=0.5u l=68u
-Xrs2 outn cms vss rhigh w=0.5u l=68u
+* drawn in 6 stripes, the same 68u of model length
+Xrs1 outp cms vss rhigh w=0.5u l=10.77u b=5
+Xrs2 outn cms vss rhigh w=0.5u l=10.77u b=5
 Xcs1 outp cms cap_cmim w=8u l=8u
 Xcs2 outn cms cap_cmim w=8u l=8u
 
@@ -80,18 +83,6 @@ Xpre1b g1 enb pr1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 Xpre2a pr2 end ib vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xpre2b g2 enb pr2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire loads
-Xwinp inp vss cparasitic c=20f
-Xwinn inn vss cparasitic c=20f
-Xwx1 x1 vss cparasitic c=15f
-Xwx2 x2 vss cparasitic c=15f
-Xwg1 g1 vss cparasitic c=5f
-Xwg2 g2 vss cparasitic c=5f
-Xwoutp outp vss cparasitic c=30f
-Xwoutn outn vss cparasitic c=30f
-Xwtail tail vss cparasitic c=20f
-Xwcms cms vss cparasitic c=5f
-Xwnc nc vss cparasitic c=10f
-Xwna na vss cparasitic c=10f
-Xwib ib vss cparasitic c=15f
+* wire loads come from the extracted layout
+
 .ends ota
