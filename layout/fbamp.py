@@ -20,7 +20,7 @@ ROWS = [
      ("xoutp", "pmos", 2, 0.5, 2, "gate drvp vdd"), ("xrepp", "pmos", 0.5, 0.5, 1, "stackp stackp vdd"),
      ("xabpr", "pmos", 1, 0.5, 1, "abp abp stackp"), ("xabp", "pmos", 1, 0.5, 1, "drvn abp drvp"),
      ("xoffdp", "pmos", 0.5, 0.13, 1, "drvp en vdd"), TAP],
-    [SUB, ("xoutn", "nmos", 2, 8, 4, "gate drvn vss"), SUB, ("xcas1", "nmos", 8, 1, 2, "drvn cascn fold1"),
+    [SUB, ("xoutn", "nmos", 0.5, 2, 1, "gate drvn vss"), SUB, ("xcas1", "nmos", 8, 1, 2, "drvn cascn fold1"),
      ("xcas2", "nmos", 8, 1, 2, "mirror cascn fold2"), ("xabn", "nmos", 1, 0.5, 1, "drvp abn drvn"),
      ("xabnr", "nmos", 1, 0.5, 1, "abn abn stackn"), ("xoffdn", "nmos", 0.5, 0.13, 1, "drvn enb vss"), SUB],
     [TAIL_TAP, ("xin1", "pmos", 8, 1.5, 2, "fold1 sense tail"), ("xin2", "pmos", 8, 1.5, 2, "fold2 ingate tail"),
@@ -35,8 +35,8 @@ ROWS = [
      ("xsnkabp", "nmos", 2, 10, 1, "abp biasn vss"), SUB, ("xrepn", "nmos", 0.5, 8, 1, "stackn stackn vss"), SUB],
     [SUB, ("xdiocn", "nmos", 0.5, 10, 1, "cascn cascn vss"), SUB,
      ("xrfb", "rhigh", 12.24, 11, "minus gate"), ("xrfa", "rhigh", 12.285, 5, "ctl minus"),
-     ("xrzp", "rppd", 12.725, 5, "zp gate"), ("xrzn", "rppd", 12.725, 5, "zn gate")],
-    [("xcfa", "cmim", 15, "ctl minus"), ("xccp", "cmim", 11, "top1 zp"), ("xccn", "cmim", 11, "fold1 zn"),
+     ("xrzp", "rppd", 16.5, 5, "zp gate"), ("xrzn", "rppd", 16.5, 5, "zn gate")],
+    [("xcfa", "cmim", 15, "ctl minus"), ("xccp", "cmim", 10, "top1 zp"), ("xccn", "cmim", 10, "fold1 zn"),
      ("xcfb", "cmim", 10, "gate minus")],
 ]
 # nets without signal swing, placed between signal tracks to keep these apart

@@ -45,23 +45,26 @@ xabp drvn abp drvp vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.
 xabn drvp abn drvn vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * class-ab bias stacks, output devices replicated at a quarter
-* output nmos at L 8u so that drvn sits near 0.48 V, above the two stacked saturation voltages
+* output nmos at W/L 1/4 so that drvn sits near 0.46 V, above the two stacked saturation voltages
 xrepp stackp stackp vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xabpr abp abp stackp vdd sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrepn stackn stackn vss vss sg13_lv_nmos w=0.5u l=8u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xabnr abn abn stackn vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* push-pull output, about 3.5 uA quiescent
+* push-pull output, about 3 uA quiescent
 xoutp gate drvp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.38p as=0.68p pd=3.38u ps=6.76u
-xoutn gate drvn vss vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u
+* L 2u rather than 8u, because the 16 um2 gate of L 8u slowed drvn and cost 4 to 8 degrees at ff_hot
+xoutn gate drvn vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * cascode miller compensation into the low-impedance cascode sources
-* the 40k in series adds a zero near 20 MHz, worth about 20 degrees of phase margin
-xccp top1 zp cap_cmim w=11u l=11u
-* zero resistors as drawn, six stripes of the PCell giving the same 80u of model length
-xrzp zp gate vss rppd w=0.5u l=12.725u b=5
-xccn fold1 zn cap_cmim w=11u l=11u
-xrzn zn gate vss rppd w=0.5u l=12.725u b=5
+* 100 um2 a side puts the loop's unity gain at 8 to 9 MHz and the closed loop above 10 MHz
+* the 52k in series adds a zero near 20 MHz, worth 15 to 20 degrees of phase margin
+* at 77k the loop gain at ss_cold climbs back to -2 dB near 30 MHz
+xccp top1 zp cap_cmim w=10u l=10u
+* zero resistors as drawn, six stripes of the PCell
+xrzp zp gate vss rppd w=0.5u l=16.5u b=5
+xccn fold1 zn cap_cmim w=10u l=10u
+xrzn zn gate vss rppd w=0.5u l=16.5u b=5
 
 * feedback network, G = 1 + RfB/RfA = 3, RfA 250k
 * the switch opens the vctl path while disabled
