@@ -85,18 +85,19 @@ Rows still open, with their reasons, are listed in `signoff/pending`.
 
 ## Drawn cells
 
-`rbank`, `fbamp` and `capbank` are drawn by `layout/core.py` (run with `$PYTHON_EXE`, or `make layout`)
-from the kit's PCells into `build/layout/`. Each is signed off alone as a block of kind `analog`
-(`signoff/rbank.toml`, `signoff/fbamp.toml`, `signoff/capbank.toml`): zero DRC errors, an LVS match and a
-capacitance-only extraction, on which the bank's HD3 (`bank`), the feedback amplifier's loop
-(`fbamp_block`) and the capacitor bank's steps (`capbank_block`) are simulated. Every filter bench runs
-the three extracted netlists. The pictures are written by `layout/picture.py`.
+Every analog leaf cell is drawn from the kit's PCells by a short klayout.db script under `layout/`
+(`layout/core.py CELL`, run with `$PYTHON_EXE`, or `make layout`) into `build/layout/`. Each is signed
+off alone as a block of kind `analog` (`signoff/CELL.toml`): zero DRC errors, an LVS match and a
+capacitance-only extraction, on which one row of that block is simulated. The pictures are written by
+`layout/picture.py`.
 
-| Cell | Size | Area | Picture |
-|---|---|---|---|
-| `rbank` | 173.43 x 91.26 um | 15,826 um^2 | `doc/rbank_layout.png` |
-| `fbamp` | 55.2 x 117.6 um | 6,492 um^2 | `doc/fbamp_layout.png` |
-| `capbank` | 143.93 x 227.45 um | 32,737 um^2 | `doc/capbank_layout.png` |
+| Cell | Size | Area | Row on the extracted cell | Picture |
+|---|---|---|---|---|
+| `rbank` | 173.43 x 91.26 um | 15,826 um^2 | bank HD3 with its two fbamps (`bank`) | `doc/rbank_layout.png` |
+| `fbamp` | 53.2 x 121.39 um | 6,458 um^2 | loop margin on a 10 kOhm bank side (`fbamp_block`) | `doc/fbamp_layout.png` |
+| `capbank` | 143.93 x 227.45 um | 32,737 um^2 | capacitance steps (`capbank_block`) | `doc/capbank_layout.png` |
+| `ota` | 134.0 x 305.36 um | 40,918 um^2 | differential loop margin in the trimmed filter (`ota_block`) | `doc/ota_layout.png` |
+| `bias` | 85.26 x 153.63 um | 13,098 um^2 | start-up from a supply ramp and from sleep (`bias_block`) | `doc/bias_layout.png` |
 
 In `rbank` the p and n halves of every branch sit side by side in one orientation, the rppd of a
 branch are equal segments with a dummy at each end, and the linearising rhigh units of both halves
@@ -106,6 +107,26 @@ inside a ring of 30 dummy units on `vss`. Every binary section has its centroid 
 except the single unit, which sits half a pitch below it. The lead resistors lie in one group under the
 array with a dummy stripe at each end, and the section switches below them. In the extracted bank `out`
 carries 247 fF of wiring (130 fF of it to the substrate) and `vg` 24 fF.
+
+In `ota` the two input devices are 160 fingers of 10 um each, in units of four fingers placed A B B A
+over B A A B in four rows, with a dummy at each row end and the whole pair in one well inside a ring of
+substrate ties. The fixed and common-mode loads are each in common centroid, the Miller capacitors and
+zero resistors of the two sides are mirror images about the cell's axis, the sense resistors and
+capacitors sit side by side in one orientation, and both output stages are drawn in one orientation.
+Its extracted first-stage outputs carry 348 fF (`x1`) and 291 fF (`x2`), its outputs 83 and 82 fF.
+In `bias` the reference diode, the eight fbamp outputs, the two OTA outputs and the constant-gm mirror
+are 2u/8u units of one array of four rows of five, with dummies at the row ends, every device centred
+on the array. The OTA currents come from the constant-gm core's diode, so the array holds two diodes.
+The constant-gm pMOS, the input pairs of the `vcm` and `vctl` buffers and their load mirrors are each
+in common centroid, and the input common-mode sense resistors sit side by side between dummy stripes.
+
+Magic writes every finger as a transistor of its own (446 in the OTA against 45 instances in its
+schematic). `make merged` extracts each drawn cell (`signoff extract layout/extract.toml CELL`, which
+also matches it to its schematic) and joins the fingers that share their nets, model and size into one
+instance with `m` and the mean junction areas (`kurbiq/fingers.py`), keeping every wiring capacitance.
+Every configuration simulates that netlist through the cells' `extracted` keys, and signoff matches it
+to the schematic again. The response of the filter on it equals that on Magic's netlist within 5e-6 dB,
+at less than half the cost a Newton iteration (`doc/failures.rst`, fingers of the extracted cells).
 
 ## Use
 
