@@ -26,7 +26,9 @@ MERGED = ROOT / "build" / "merged"
 DRAWN = ("ota", "fbamp", "rbank", "capbank", "bias")
 
 # shortest testbench of each block, timed at tt
-SHORTEST = {"ota": "ota_tb", "fbamp": "fbamp_mismatch", "rbank": "rbank_tb", "capbank": "capbank_leak",
+# ota_tb reads currents and gm of named schematic devices, which the extracted OTA renumbers, so the OTA is
+# run with its loop testbench
+SHORTEST = {"ota": "ota_loop", "fbamp": "fbamp_mismatch", "rbank": "rbank_tb", "capbank": "capbank_leak",
             "bias": "bias_pm"}
 
 LIBRARY = re.compile(r"^\.lib\s+(cornerMOSlv|cornerRES|cornerCAP)\.lib\s+(\w+?)(_mismatch)?\s*$", re.I)

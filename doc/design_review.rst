@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed once before design work, on the specification and the plan alone, by reading and
 hand calculation. A second reading of the plan added case 9. Cases 10 to 14 come from a review of the
-first landed circuit and of its CI run, and cases 15 to 19 from a review of the corners, the drawn
-core, the model and the flow. The table keeps each fault with its
+first landed circuit and of its CI run, cases 15 to 19 from a review of the corners, the drawn core,
+the model and the flow, and cases 20 to 24 from a review of the plan of the tuning loop. The table keeps each fault with its
 failing case, its severity, the fix in the design and the test or run that covers it.
 
 .. list-table::
@@ -151,6 +151,41 @@ failing case, its severity, the fix in the design and the test or run that cover
      - The feedback amplifier's margin is 58.3 degrees in the filter at ff_hot and 57.7 degrees alone
        on its extracted netlist, against 55.
      - margin
-     - Not changed yet. On the three extracted blocks the margin is 58.9 degrees in the filter and
-       57.9 degrees alone, both at ff_hot.
-     - ``fbamp_loop`` and ``fbamp_block``
+     - The output nMOS is 0.5u/2u instead of 2u/8u (the same W/L, a sixteenth of the gate on ``drvn``),
+       the Miller capacitors are 100 instead of 121 um^2 and the zero resistors 52 instead of 41 kOhm.
+       The margin is at least 60 degrees at every corner, in the filter and alone.
+     - ``fbamp_loop`` at the four corners and ``fbamp_block`` at tt, ss_cold and ff_hot (the README's
+       results table); the bank's HD3 (``bank``) and the span (``tune``) at the same time
+   * - 20
+     - The tuning loop of the plan locks 1/(2 pi sqrt(2) R C1), while the filter's cutoff lies 3.7 to
+       4.3% below it because of the OTAs' finite bandwidth, so the loop would land near 0.96 MHz.
+     - row 1 in ``auto`` mode
+     - The divider's ratio carries the typical shift of each band (1.155 at 1 MHz); the corner spread
+       is a line of the loop's accuracy budget.
+     - not built yet (``signoff/pending``, auto_mode)
+   * - 21
+     - Each reference tap of the loop feeds about 5 uA, so a plain resistor string puts the reference
+       ratio 3.3% off and leaves 20% of the switched capacitor's charge unsettled.
+     - the loop's 1% and row 1 in ``auto`` mode
+     - V_R and V_C each from its own buffer with a reservoir capacitor.
+     - not built yet (``signoff/pending``, auto_mode)
+   * - 22
+     - The replica bank's mismatch against the filter's banks is 0.6 to 1.0% at 3 sigma with the
+       fbamp's 1 mV sigma of offset, against a 0.5% line of the budget.
+     - the loop's 1%
+     - fbamp offset towards 0.5 mV sigma, the replica drawn beside the banks in one orientation.
+     - not built yet (``signoff/pending``, auto_mode)
+   * - 23
+     - Calibrated at 85 C near the end of the DAC's range, the loop runs out of range on cooling, and
+       stepping one LSB a decision after a wake leaves the cutoff 2.5% low at ``ready``.
+     - row 1 in ``auto`` mode across temperature
+     - The calibration leaves 4.7% of range at either end, the DAC holds at an end, and each wake
+       starts a binary catch-up search of +/- 32 LSB.
+     - not built yet (``signoff/pending``, auto_mode)
+   * - 24
+     - A calibration from reset on transistors takes 14 to 30 minutes of one core a corner, which CI
+       cannot hold.
+     - CI time
+     - CI runs single chopped decisions at codes bisected from the model (``lock``), and the model
+       records the calibration; the whole calibration is a make target at tt.
+     - not built yet (``signoff/pending``, auto_mode)

@@ -84,6 +84,20 @@ Closed-loop sag
    A lead capacitor across RfB alone sagged the closed-loop response to 3.9 MHz. A capacitive divider
    across RfA and RfB (338 and 152 fF) restores a flat response to 10 MHz.
 
+Thin margin from a slow output nMOS
+   The feedback amplifier's loop margin was 57.9 degrees alone on its extracted netlist and 58.9 degrees
+   in the filter, both at ff_hot with ``vctl`` high, where the gate sits at 0.22 V, the output nMOS is
+   in triode and the pMOS cascode has 86 mV against 163 mV of saturation voltage. The output nMOS at
+   2u/8u put a 16 um^2 gate on ``drvn``. At 0.5u/2u, the same W/L and so the same ``drvn``, it gains 4
+   to 8 degrees at ff_hot on the schematic. That left room to cut Cc from 121 to 100 um^2 a side for
+   the closed-loop bandwidth and to raise the zero resistors from 41 to 52 kOhm. A larger Cc or zero
+   resistor alone dropped the closed-loop bandwidth below 10 MHz, and at 81 kOhm the loop gain at
+   ss_cold came back above unity near 30 MHz. A wider output nMOS (0.75u/2u, or twice the W/L at
+   L = 4 um) gave 68 to 71 degrees at ff_hot but peaked the closed loop by 1.2 to 3 dB near 70 MHz.
+   The margin is now 64.5 degrees alone and 62.9 degrees in the filter, both at ff_hot
+   (``signoff run signoff/fbamp.toml``, ``signoff sim signoff/kurbiq.toml fbamp_loop`` at the four
+   corners), with the bank's HD3 at ss_cold still -68.0 dBc and the span at ss_hot 25.3%.
+
 Switch fingers slowed every filter run
    Magic's extraction writes every finger as a transistor of its own, and the bank's branch switches
    were drawn in 5 um fingers, so each extracted bank held 250 PSP transistors against 16 instances in

@@ -134,8 +134,8 @@ Two commands build and judge everything:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer's gate netlist and the drawn cells, and characterises the filter at tt with every bench in one `signoff sim` call, side by side, naming each bench as it ends |
-| `make test` | what CI runs (`.ci/run` installs the packages first): the gate netlist, the drawn cells, pytest, then `signoff run` on every configuration in `signoff/` (`capbank`, `fbamp`, `kurbiq`, `rbank`) side by side over its corners, then the open items |
+| `make` | builds the sequencer's gate netlist, the drawn cells and their extracted netlists, and characterises the filter at tt with every bench in one `signoff sim` call, side by side, naming each bench as it ends |
+| `make test` | what CI runs (`.ci/run` installs the packages first): the gate netlist, the drawn cells and their extracted netlists, pytest, then `signoff run` on every configuration in `signoff/` (`bias`, `capbank`, `fbamp`, `kurbiq`, `ota`, `rbank`) side by side over its corners, then the open items |
 
 The project needs `signoff`, the sign-off tool installed on the machine, besides ngspice, Yosys,
 Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
@@ -146,6 +146,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
+| `make merged` | each drawn cell extracted and matched by `signoff extract`, its fingers joined, into `build/merged/` |
 | `make seq_flow` | the sequencer through the kit's stock OpenROAD flow (`flow/run.sh`), outputs under `build/flow` |
 | `make datasheet` | `doc/datasheet_table.rst` and the datasheet's PNGs from a signoff run folder (`RUN=`, default `build/signoff/kurbiq`) |
 | `make records` | `doc/records.rst`, the model's cutoff against `vctl` at every code and corner, from the models that a run saved |
@@ -159,8 +160,8 @@ bench from block runs at each corner and compared with the transistors over `vct
 
 - Magic's extraction gives every resistor body of a drawn block a node of its own, tied to ground only
   through 1e15 Ohm, and every transistor finger a device of its own. ngspice crawls on such nodes, so
-  `signoff/kurbiq.toml` sets `rshunt=1e12`, which ties every node through 1e12 Ohm. The fingers cost
-  every Newton iteration one PSP evaluation each.
+  every configuration sets `rshunt=1e12`, which ties every node through 1e12 Ohm. The fingers would
+  cost every Newton iteration one PSP evaluation each, so they are joined (`make merged`, above).
 - The kit's PSP103 and r3_cmc models have no voltage limiting, so direct Newton from a zero start
   overshoots on the filter's high-gain loops, and only dynamic gmin stepping finds its operating point
   (about 900 iterations). ngspice starts every analysis from zero, so each command bench solves its
