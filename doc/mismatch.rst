@@ -26,8 +26,69 @@ number. It writes ``build/mismatch/samples.csv`` (every sample), ``build/mismatc
 ``tt ss_cold``) and ``SAMPLES`` (default 30) set the run. Sigma is the sample standard deviation, and
 the Q error is signed, 100 (Q / 0.7071 - 1).
 
-Recorded run
-------------
+Run on the extracted design
+---------------------------
+
+``make mismatch`` was run on 2026-12-23 at 13:05 UTC on commit 26a7842, whose working tree differed from
+it only in ``doc/design_review.rst`` and ``doc/failures.rst``. Every analog block (``ota``, ``fbamp``,
+``rbank``, ``capbank`` and ``bias``) is simulated as its extracted layout (capacitance only, fingers
+joined by ``make merged``), and the decoder's kit cells as their schematics. Both corners completed all
+30 samples. A joined transistor takes one mismatch draw for all of its fingers, where Magic's netlist
+took one a finger, so the samples are other draws than those of earlier runs with the same seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - Limit
+   * - Q error, worst (%)
+     - -1.85 (sample 18)
+     - +1.70 (sample 6)
+     - 5 (each sample)
+   * - Q error, mean and sigma (%)
+     - -0.76, 0.56
+     - -0.06, 0.86
+     -
+   * - Q, least and greatest
+     - 0.6941, 0.7100
+     - 0.6951, 0.7192
+     -
+   * - Cutoff before retrim, mean (MHz)
+     - 0.9735
+     - 0.7976
+     -
+   * - Cutoff sigma (MHz)
+     - 0.0084 (0.86%)
+     - 0.0108 (1.35%)
+     -
+   * - Cutoff, least and greatest (MHz)
+     - 0.9541, 0.9891
+     - 0.7729, 0.8178
+     -
+   * - Output offset, mean and sigma (mV)
+     - +0.08, 0.84
+     - +0.09, 0.72
+     - quoted
+   * - Output offset, worst (mV)
+     - 1.77
+     - 1.35
+     - quoted
+   * - Output offset, mean less and plus 3 sigma (mV)
+     - -2.45, +2.61
+     - -2.08, +2.27
+     - quoted
+
+The Q mismatch row holds at both corners with more than twice the margin. Against the run on the
+schematic below, the mean Q error at tt moved from -0.19 to -0.76%, close to the 0.66% Q error that
+``tune`` reads without mismatch on the extracted design at tt (``make characterise`` on the same
+tree), and the cutoff sigma grew from 0.61 to 0.86% at tt. The difference of the two integrators' virtual-ground
+common modes has a sigma of 2.79 mV (tt) and 2.83 mV (ss_cold) and reaches -6.6 and -8.4 mV in single
+samples. The offset stays below 3 mV at 3 sigma at both corners.
+
+Run on the schematic
+--------------------
 
 ``make mismatch`` was run on 2026-12-22 at 17:12 UTC on commit 2e914f6, with uncommitted changes to
 ``spice/rbank.sp`` (resistors in equal segments as drawn, 160 lines), ``benches/tune.py``,
