@@ -100,8 +100,255 @@ the corner's values (a ``_mismatch`` section keeps its suffix) and the schematic
 copy. A deck that does not hold each of these lines exactly once, or lacks ``set num_threads=1``, is
 refused.
 
-Recorded runs
--------------
+Runs on the extracted design
+----------------------------
+
+Every analog block (``ota``, ``fbamp``, ``rbank``, ``capbank`` and ``bias``) is simulated in these runs as
+its extracted layout (capacitance only, fingers joined by ``make merged``), in the block testbenches and
+in the trim bench alike, and the decoder's kit cells as their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Started (2026-12-23)
+     - Commit and uncommitted changes
+   * - E
+     - ``make crossings`` (the shortest deck of each block and ``tune``)
+     - 13:07 UTC
+     - 26a7842; ``doc/design_review.rst`` and ``doc/failures.rst`` only
+   * - F
+     - ``make crossings BENCHES=all`` (every block deck)
+     - 13:16 UTC
+     - 26a7842; as run E, and ``benches/crossings.py`` running ``ota_loop`` as the OTA's shortest deck
+   * - G
+     - ``python3 benches/crossings.py --benches fbamp_tb fbamp_mismatch rbank_tb --corners tt ss_cold
+       ss_hot ff_hot``
+     - 13:22 UTC
+     - a702eb1, no uncommitted changes
+
+Every crossing trims to 1.00 MHz and meets rows 1 and 2 and the coarse-step and coverage rows (run E).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - ``vctl`` (V)
+     - Cutoff error (%)
+     - Q error (%)
+     - Least span (%)
+     - Input CM error (%)
+     - Cover above (%)
+     - Cover below (%)
+     - Largest step (%)
+     - Run time (s)
+   * - ff_low_hot
+     - 13
+     - 0.168
+     - 0.015
+     - 0.50
+     - 26.0
+     - 0.54
+     - 61.0
+     - 25.5
+     - 4.41
+     - 127
+   * - ff_high_cold
+     - 15
+     - 0.173
+     - 0.000
+     - 1.32
+     - 29.5
+     - 0.78
+     - 71.3
+     - 24.3
+     - 4.39
+     - 132
+   * - ss_bcs_cold
+     - 12
+     - 0.170
+     - 0.009
+     - 0.08
+     - 26.9
+     - 1.18
+     - 65.7
+     - 24.2
+     - 4.39
+     - 118
+   * - ss_bcs_hot
+     - 11
+     - 0.167
+     - 0.003
+     - 0.10
+     - 23.3
+     - 0.73
+     - 55.7
+     - 25.4
+     - 4.42
+     - 114
+   * - ff_wcs_hot
+     - 1
+     - 0.176
+     - 0.001
+     - 0.12
+     - 27.7
+     - 0.58
+     - 11.2
+     - 49.7
+     - 4.29
+     - 123
+   * - tt_low
+     - 6
+     - 0.176
+     - 0.007
+     - 0.18
+     - 27.8
+     - 0.84
+     - 35.6
+     - 38.7
+     - 4.32
+     - 115
+   * - tt_high
+     - 6
+     - 0.174
+     - 0.006
+     - 1.04
+     - 27.6
+     - 0.83
+     - 35.1
+     - 38.7
+     - 4.30
+     - 126
+   * - Limit
+     -
+     - 0.10 to 0.50
+     - 2
+     - 5
+     - 20
+     - 2
+     - 5
+     - 5
+     - 8
+     -
+
+The difference of the two virtual-ground common modes stays within 2.6 mV (ss_bcs_cold) and the output
+common mode within 0.396 to 0.408 V. ff_high_cold again needs the top coarse code, ff_wcs_hot leaves the
+least room above the target (11.2%), and the least span (23.3%) is at ss_bcs_hot, as on the schematic.
+Each search took about two minutes, against six to seventeen in the schematic runs below.
+
+The block decks of run F give the figures below, with the OTA's loop testbench as its shortest deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA2 loop DM, CM margin (deg)
+     - fbamp margin (deg)
+     - fbamp closed loop (MHz)
+     - fbamp offset sigma (mV)
+     - rbank least span (%)
+     - rbank HD3 worst (dBc)
+     - capbank largest step (%)
+     - capbank vg leakage (nA)
+     - bias buffers least margin (deg)
+     - bias start-up (us)
+   * - ff_low_hot
+     - 67.9, 70.9
+     - 59.6
+     - 13.37
+     - 1.09
+     - 24.7
+     - -80.4
+     - 4.47
+     - 0.046
+     - 75.3
+     - 1.45
+   * - ff_high_cold
+     - 63.7, 79.3
+     - 65.0
+     - 14.82
+     - 1.10
+     - 28.2
+     - -92.3
+     - 4.47
+     - 0.021
+     - 72.8
+     - 1.24
+   * - ss_bcs_cold
+     - 64.7, 75.3
+     - 65.8
+     - 15.10
+     - 1.13
+     - 23.1
+     - -66.7
+     - 4.47
+     - 0.012
+     - 71.6
+     - 1.55
+   * - ss_bcs_hot
+     - 67.8, 69.6
+     - 63.7
+     - 12.64
+     - 1.11
+     - 20.5
+     - -71.3
+     - 4.47
+     - 0.021
+     - 72.4
+     - 1.70
+   * - ff_wcs_hot
+     - 70.8, 82.3
+     - 71.4
+     - 10.10
+     - 1.09
+     - 27.4
+     - -82.3
+     - 4.42
+     - 0.046
+     - 81.3
+     - 1.49
+   * - tt_low
+     - 67.6, 80.2
+     - 71.4
+     - 11.65
+     - 1.11
+     - 26.3
+     - -74.3
+     - 4.44
+     - 0.019
+     - 74.4
+     - 1.54
+   * - tt_high
+     - 66.5, 82.1
+     - 71.8
+     - 11.57
+     - 1.11
+     - 26.3
+     - -91.3
+     - 4.44
+     - 0.019
+     - 75.4
+     - 1.38
+
+90 of the 105 runs of run F completed. ``ota_tb`` and ``bias_tb`` fail at every crossing with 'no such
+device or model name', because they read currents and gm of named schematic devices, which the
+extracted netlists number anew; their figures stay those of the schematic runs below. ``rbank_tb``
+fails at ff_wcs_hot, and in run G at ss_cold and ss_hot, as on the schematic (see Tuned resistor bank).
+
+``fbamp_tb`` loads the amplifier with a fixed 250 fF and reads 59.6 degrees at ff_low_hot and 60.0
+degrees at ff_hot. The row's own bench, ``fbamp_block`` on an extracted bank side, gives 63.8 degrees at
+ff_hot with a 1.08 V supply (``signoff sim signoff/fbamp.toml fbamp_block --corner ff_hot --at
+vdd=1.08``) and 64.5 degrees at ff_hot. The closed-loop bandwidth is 9.36 MHz at ss_hot in run G
+(11.2 MHz at ss_cold, 11.6 at tt, 13.3 at ff_hot), below the 10 MHz block budget there, which stays in
+``signoff/pending``. The offset sigma over the ten seeds of ``fbamp_mismatch`` is 1.09 to 1.13 mV at every
+corner and crossing, against 0.67 mV on the schematic. Over 60 seeds at tt_low the deck gives 0.84 mV
+on Magic's netlist, 0.91 mV with the fingers joined and 0.66 mV on the schematic, so the ten seeds read
+high; the 1 mV budget stays in ``signoff/pending``.
+
+Runs on the schematic
+---------------------
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no extraction). The
 runs were made on 2026-12-22 while the drawn ``rbank`` and ``fbamp`` were being brought into the
