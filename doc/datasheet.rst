@@ -10,8 +10,9 @@ the coarse frequency. A small sequencer (``wakeseq``) powers the filter down in 
 ``ready`` once the output has settled after a wake request.
 
 Figures in this datasheet come from the |run| unless stated otherwise. That run simulates the
-drawn ``rbank``, ``fbamp`` and ``capbank`` as their extracted layouts (capacitance only), and the OTA,
-the bias block and the sequencer's gates as schematic with junction areas and estimated wire loads.
+five drawn analog blocks (``ota``, ``fbamp``, ``rbank``, ``capbank`` and ``bias``) as their extracted layouts
+(capacitance only, parallel fingers joined), and the sequencer's and decoder's kit gates as schematic
+with junction areas and estimated wire loads.
 
 Block diagram
 -------------
@@ -39,12 +40,12 @@ High-value taps feed the branch midpoint to the ``fbamp``, which drives the gate
 midpoint at signal frequencies. This cancels the drain-source term of the triode resistance and keeps
 the bank linear over the whole control span.
 
-The drawn core is shown below (``doc/core.png``).
+The drawn analog cells are shown below (``doc/core.png``).
 
 .. figure:: core.png
 
-   Drawn layout of ``rbank``, ``fbamp`` and ``capbank`` from ``layout/core.py``, pictures by
-   ``layout/picture.py``.
+   Drawn layout of ``rbank``, ``fbamp``, ``capbank``, ``ota`` and ``bias`` from ``layout/core.py``, pictures
+   by ``layout/picture.py``.
 
 Pins
 ----
@@ -253,8 +254,8 @@ trimmed ``vctl``. The noise is from ``.noise`` and is referred to the input.
 
    HD3 against ``vctl`` at the low end, the trimmed setting and the high end of the control span.
 
-The noise figures are from ``.noise`` on the extracted ``rbank``, ``fbamp`` and ``capbank``, as row 3
-of the specification asks.
+The noise figures are from ``.noise`` on every analog block extracted, the bank included, as row 3 of
+the specification asks.
 
 Model
 -----

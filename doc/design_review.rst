@@ -124,8 +124,8 @@ failing case, its severity, the fix in the design and the test or run that cover
        bodies as a node tied to ground only through 1e15 Ohm, and the noise bench on it took 1675 s at
        tt.
      - noise row not met as written
-     - Every filter bench runs the extracted ``rbank``, ``fbamp`` and ``capbank``, with ``rshunt=1e12``
-       in the simulator options.
+     - Every filter bench runs the five drawn analog blocks extracted, with ``rshunt=1e12`` in the
+       simulator options.
      - every filter bench at every corner; one whole run of the schematic with and without the option
        (``doc/failures.rst``, extracted bank crawled)
    * - 16
@@ -133,9 +133,10 @@ failing case, its severity, the fix in the design and the test or run that cover
        blocks CI would pass 40 minutes.
      - CI time
      - Each command bench solves its first operating point from zero and starts every later analysis
-       from it (nodesets on the amplifier and bias nodes, KLU for all but ``.noise``).
-     - ``op_iterations`` printed by every command bench; ``.ci/run`` on a clean clone in 1522 s on the
-       three extracted blocks (README)
+       from it (nodesets on the amplifier and bias nodes, KLU for all but ``.noise``). The parallel
+       fingers of every extracted cell are joined into one instance each (``make merged``).
+     - ``op_iterations`` printed by every command bench; ``.ci/run`` on a clean clone in 626 s on the
+       five extracted blocks with their fingers joined (README)
    * - 17
      - A trim made at tt and 27 C moves the cutoff by about +1.9% at -20 C and -2.7% at 85 C.
      - none of the rows, which trim at every corner; a chip trimmed once at test

@@ -31,13 +31,13 @@ small sequencer.
 ## Results
 
 Worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) from `.ci/run` with an empty HOME on a
-clean clone of commit e2095fa, which ran `signoff run` on the four configurations side by side (every
-one SIGNOFF PASS; 1522 s on 8 cores, of which the filter's rows took 1425 s and its faults 89 s). Every
-filter bench runs the drawn `rbank`, `fbamp` and `capbank` as their extracted layouts, and the OTA, the
-bias block and the sequencer's gates as schematic with junction areas and estimated wire loads. The
-last three rows come from the drawn blocks' own configurations, on their extracted netlists. CI's own
-run is the one that counts; its table is in `build/signoff/NAME/spec/table.md`, and the datasheet
-(`doc/datasheet.rst`) gives every corner.
+clean clone of commit a702eb1, which ran `signoff run` on the six configurations side by side (every
+one SIGNOFF PASS; 626 s on 8 cores, of which the filter's rows took 578 s and its faults 35 s). Every
+filter bench runs the five drawn analog blocks (`ota`, `fbamp`, `rbank`, `capbank`, `bias`) as their
+extracted layouts with the fingers joined, and the sequencer's and decoder's kit gates as schematic
+with junction areas and estimated wire loads. The last five rows come from the drawn blocks' own
+configurations, on their extracted netlists. CI's own run is the one that counts; its table is in
+`build/signoff/NAME/spec/table.md`, and the datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -47,19 +47,19 @@ run is the one that counts; its table is in `build/signoff/NAME/spec/table.md`, 
 | largest coarse step at the trimmed vctl | 8% | 4.40% | ff_hot | `tune` |
 | input-referred noise, 10 kHz to 1 MHz | 70 uV (stretch 50) | 48.9 uV | ss_hot | `noise` |
 | HD3, 200 kHz, 600 mVpp | -55 dBc | -69.6 dBc | ss_cold | `hd3` |
-| wake-up to 1% | 10 us | 3.35 us | ss_cold | `wake` |
-| power-down current | 5 uA | 2.04 uA | ff_hot | `wake` |
-| active current | 2.0 mA | 1.056 mA | tt | `wake` |
-| gain at 100 kHz after wake-up | +/-0.3 dB at tt, +/-0.5 dB | -0.016 dB at tt, -0.028 dB | ff_hot | `main` |
+| wake-up to 1% | 10 us | 2.97 us | ss_cold | `wake` |
+| power-down current | 5 uA | 2.03 uA | ff_hot | `wake` |
+| active current | 2.0 mA | 1.052 mA | tt | `wake` |
+| gain at 100 kHz after wake-up | +/-0.3 dB at tt, +/-0.5 dB | -0.016 dB at tt, -0.027 dB | ff_hot | `main` |
 | rejection at 5 MHz | 20 dB | 24.8 dB | ff_hot | `main` |
-| OTA differential phase margin | 55 deg | 61.7 deg | ff_hot | `ota_loop` |
-| OTA common-mode phase margin | 55 deg | 62.5 deg | ff_hot | `ota_loop` |
-| fbamp phase margin in the filter | 55 deg | 58.9 deg | ff_hot | `fbamp_loop` |
-| bias start-up | 2 us | 1.70 us | ss_hot | `startup` |
-| OTA common-mode start-up | 3 us | 1.54 us | ss_hot | `startup` |
-| Q over ten mismatch samples | 5% | 1.99% | tt | `ac` |
-| output offset, 3 sigma of ten samples | quoted | 3.3 mV | tt | `ac` |
-| model against transistors, cutoff over vctl | 3% | 0.50% | ss_cold | `model` |
+| OTA differential phase margin | 55 deg | 61.6 deg | ff_hot | `ota_loop` |
+| OTA common-mode phase margin | 55 deg | 58.2 deg | ff_hot | `ota_loop` |
+| fbamp phase margin in the filter | 55 deg | 63.0 deg | ff_hot | `fbamp_loop` |
+| bias start-up | 2 us | 1.75 us | ss_hot | `startup` |
+| OTA common-mode start-up | 3 us | 1.57 us | ss_hot | `startup` |
+| Q over ten mismatch samples | 5% | 1.63% | tt | `ac` |
+| output offset, 3 sigma of ten samples | quoted | 3.2 mV | tt | `ac` |
+| model against transistors, cutoff over vctl | 3% | 0.48% | ss_cold | `model` |
 | sequencer bench | 0 failures | 0 failures, 0 unknown outputs | | `seq_tb` |
 | sequencer setup slack, slow corner, 5% derate | 0 ns | +21.7 ns | | `seq_flow` |
 | sequencer hold slack, fast corner, 5% derate | 0 ns | +0.064 ns | | `seq_flow` |
@@ -69,12 +69,14 @@ run is the one that counts; its table is in `build/signoff/NAME/spec/table.md`, 
 | coarse range above 1.00 MHz (code 0, 0.10 V) | 5% | 7.8% | ss_hot | `tune` |
 | coarse range below 1.00 MHz (code 15, 0.50 V) | 5% | 25.5% | ff_hot | `tune` |
 | bank HD3, extracted `rbank` with its fbamps | -55 dBc | -68.0 dBc | ss_cold | `bank` |
-| fbamp alone, extracted, on an extracted 10 kOhm bank side | 55 deg | 57.9 deg | ff_hot | `fbamp_block` |
+| fbamp alone, extracted, on an extracted 10 kOhm bank side | 55 deg | 64.5 deg | ff_hot | `fbamp_block` |
 | capacitance step of the extracted `capbank` | 8% | 4.47% | ff_hot | `capbank_block` |
+| OTA alone, extracted, in the trimmed filter | 55 deg | 61.4 deg | ff_hot | `ota_block` |
+| bias block alone, extracted, start-up from a ramp and from sleep | 2 us | 1.76 us | ss_hot | `bias_block` |
 
-Trimmed once at tt and 27 C, the cutoff moves by +1.66% at -20 C and -2.48% at 85 C on the same
+Trimmed once at tt and 27 C, the cutoff moves by +1.66% at -20 C and -2.47% at 85 C on the same
 models (`tune` at tt in the same run); the datasheet quotes it. Every command bench prints the Newton
-iterations of its first operating point as `op_iterations` (762 to 1013 for the filter in that run);
+iterations of its first operating point as `op_iterations` (785 to 1003 for the filter in that run);
 the later analyses start from that point.
 
 The sequencer's rows come from `flow/run.sh`, which places and routes the gate netlist that the filter
