@@ -127,8 +127,9 @@ schematic). `make merged` extracts each drawn cell (`signoff extract layout/extr
 also matches it to its schematic) and joins the fingers that share their nets, model and size into one
 instance with `m` and the mean junction areas (`kurbiq/fingers.py`), keeping every wiring capacitance.
 Every configuration simulates that netlist through the cells' `extracted` keys, and signoff matches it
-to the schematic again. The response of the filter on it equals that on Magic's netlist within 5e-6 dB,
-at less than half the cost a Newton iteration (`doc/failures.rst`, fingers of the extracted cells).
+to the schematic again. In the `ac` deck at tt without mismatch, on the three drawn cells of the
+time, the filter's response on it equalled that on Magic's netlist within 5e-6 dB, at less than half
+the cost a Newton iteration (`doc/failures.rst`, fingers of the extracted cells).
 
 ## Use
 
