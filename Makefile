@@ -13,27 +13,47 @@ all: netlists characterise
 
 netlists: spice/wakeseq.sp
 
-# drawn leaf cells, one GDS each
-layout: $(patsubst %,build/layout/%.gds,rbank fbamp capbank ota bias)
+# drawn leaf cells, one GDS each, and the macro assembled from them with its LEF
+LEAVES := rbank fbamp capbank ota bias
+layout: $(patsubst %,build/layout/%.gds,$(LEAVES)) build/layout/kurbiq.gds
 
-build/layout/%.gds: layout/core.py layout/kit.py layout/rows.py layout/%.py
+build/layout/kurbiq.gds build/layout/kurbiq.lef &: layout/macro.py layout/lef.py layout/kit.py \
+        $(patsubst %,build/layout/%.gds,$(LEAVES)) build/wakeseq/wakeseq.gds
+	$(PYTHON_EXE) layout/macro.py
+
+$(patsubst %,build/layout/%.gds,$(LEAVES)): build/layout/%.gds: layout/core.py layout/kit.py layout/rows.py layout/%.py
 	$(PYTHON_EXE) layout/core.py $*
 
 # Magic's netlist of each drawn cell, matched to its schematic, with its fingers joined; every simulation
 # of a drawn cell runs this netlist
-merged: $(patsubst %,build/merged/%.spice,rbank fbamp capbank ota bias)
+merged: $(patsubst %,build/merged/%.spice,$(LEAVES) kurbiq)
 
 build/merged/%.spice: build/layout/%.gds spice/%.sp layout/extract.toml kurbiq/fingers.py
 	signoff extract layout/extract.toml $*
 	$(PYTHON) -m kurbiq.fingers build/extracted/$*.spice $@
 
-# sequencer gate netlist, the wakeseq cell's schematic
+build/merged/kurbiq.spice: $(patsubst %,spice/%.sp,biquad wakeseq $(LEAVES))
+
+# sequencer as routed by the stock flow: the macro places this GDS
+build/wakeseq/wakeseq.gds build/wakeseq/routed.v &: build/wakeseq/wakeseq.json flow/run.sh flow/config.mk \
+        flow/wakeseq.sdc flow/tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/report.tcl
+	bash flow/run.sh > build/wakeseq/flow.log
+	cp build/flow/results/ihp-sg13g2/wakeseq/base/6_final.gds build/wakeseq/wakeseq.gds
+	cp build/flow/results/ihp-sg13g2/wakeseq/base/6_final.v build/wakeseq/routed.v
+
+# sequencer gate netlist
 build/wakeseq/wakeseq.json: rtl/wakeseq.sv flow/synth.tcl
 	mkdir -p build/wakeseq
 	TMPDIR=/tmp OUT=build/wakeseq LIBERTY=$(LIBERTY) yosys -q -c flow/synth.tcl
 
-spice/wakeseq.sp: build/wakeseq/wakeseq.json kurbiq/netlist.py
-	$(PYTHON) -m kurbiq.netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top wakeseq --source rtl/wakeseq.sv --wire-ff 2
+# the routed netlist, with the flow's port buffers, clock tree and fanout buffer, is the wakeseq cell's
+# schematic, so the macro's LVS and every filter bench see the gates that are drawn
+build/wakeseq/routed.json: build/wakeseq/routed.v flow/routed.tcl
+	TMPDIR=/tmp OUT=build/wakeseq LIBERTY=$(LIBERTY) yosys -q -c flow/routed.tcl
+
+spice/wakeseq.sp: build/wakeseq/routed.json build/wakeseq/wakeseq.json kurbiq/netlist.py
+	$(PYTHON) -m kurbiq.netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top wakeseq \
+	    --source "the stock flow's routed netlist of rtl/wakeseq.sv" --ports-from build/wakeseq/wakeseq.json --wire-ff 2
 
 seq_tb: build/seq/seq_tb.vvp
 	vvp -n build/seq/seq_tb.vvp | grep -v '\$$finish'

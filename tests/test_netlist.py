@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kurbiq.netlist import NetlistError, cell_ports, write_subckt
+from kurbiq.netlist import NetlistError, cell_ports, port_order, write_subckt
 
 LIBRARY = """\
 .subckt cell_inv Y A VDD VSS
@@ -54,3 +54,34 @@ def test_wire_loads_on_signal_nets_only():
     loads = [line for line in lines if "cparasitic" in line]
     assert sorted(line.split()[1] for line in loads) == ["a", "n4", "y"]
     assert all(line.endswith("vss cparasitic c=1.5f") for line in loads)
+
+
+def test_port_order_is_kept_from_another_netlist():
+    text = write_subckt(CASE, "pair", cell_ports(LIBRARY), ports=["y", "a"])
+    assert text.splitlines()[1] == ".subckt pair y a vdd vss"
+    assert port_order(CASE, "pair") == ["a", "y"]
+    with pytest.raises(NetlistError):
+        write_subckt(CASE, "pair", cell_ports(LIBRARY), ports=["y", "b"])
+    with pytest.raises(NetlistError):
+        port_order(CASE, "other")
+
+
+def routed_case():
+    """The pair after a flow: a dummy clock load whose output is open, and a net named like _07_."""
+    case = copy.deepcopy(CASE)
+    case["modules"]["cell_inv"] = {"ports": {"A": {"direction": "input", "bits": [2]},
+                                             "Y": {"direction": "output", "bits": [3]}}}
+    case["modules"]["pair"]["cells"]["clkload0"] = {"type": "cell_inv", "connections": {"A": [3]}}
+    case["modules"]["pair"]["netnames"]["_07_"] = {"bits": [4]}
+    del case["modules"]["pair"]["netnames"]["$auto$4"]
+    return case
+
+
+def test_only_an_output_may_stay_open():
+    lines = write_subckt(routed_case(), "pair", cell_ports(LIBRARY)).splitlines()
+    assert "Xu3 open_clkload0_Y y vdd vss cell_inv" in lines
+    assert "Xu1 n07 a vdd vss cell_inv" in lines
+    case = routed_case()
+    case["modules"]["pair"]["cells"]["clkload0"]["connections"] = {"Y": [3]}
+    with pytest.raises(NetlistError):
+        write_subckt(case, "pair", cell_ports(LIBRARY))
