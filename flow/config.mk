@@ -33,6 +33,8 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # clock tree and repair
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# the clock runs in sleep, so the tree is built of the smallest buffers
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.05
