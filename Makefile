@@ -15,6 +15,11 @@ netlists: spice/wakeseq.sp
 
 # drawn leaf cells, one GDS each, and the macro assembled from them with its LEF
 LEAVES := rbank fbamp capbank ota bias
+
+# the drawn macro carries its own wiring, so its LVS schematic takes the filter and the sequencer without
+# the estimated wire loads that the filter's configuration simulates
+DRAWN := build/schematic/biquad.sp build/schematic/wakeseq.sp
+
 layout: $(patsubst %,build/layout/%.gds,$(LEAVES)) build/layout/kurbiq.gds
 
 build/layout/kurbiq.gds build/layout/kurbiq.lef &: layout/macro.py layout/lef.py layout/kit.py \
@@ -32,7 +37,11 @@ build/merged/%.spice: build/layout/%.gds spice/%.sp layout/extract.toml kurbiq/f
 	signoff extract layout/extract.toml $*
 	$(PYTHON) -m kurbiq.fingers build/extracted/$*.spice $@
 
-build/merged/kurbiq.spice: $(patsubst %,spice/%.sp,biquad wakeseq $(LEAVES))
+build/merged/kurbiq.spice: $(patsubst %,spice/%.sp,kurbiq $(LEAVES)) $(DRAWN)
+
+build/schematic/%.sp: spice/%.sp
+	@mkdir -p build/schematic
+	grep -v -i -E '^x\S+ +\S+ +\S+ +cparasitic |^\* (estimated wire loads|wiring between blocks)$$' $< > $@
 
 # sequencer as routed by the stock flow: the macro places this GDS
 build/wakeseq/wakeseq.gds build/wakeseq/routed.v &: build/wakeseq/wakeseq.json flow/run.sh flow/config.mk \
