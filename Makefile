@@ -7,7 +7,7 @@ CONFIG := signoff/kurbiq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := main tune noise hd3 wake ota_loop fbamp_loop startup ac
 
-.PHONY: all netlists layout merged characterise test pytest signoff seq_tb seq_flow datasheet records clean
+.PHONY: all netlists layout merged wiring characterise test pytest signoff seq_tb seq_flow datasheet records clean
 
 all: netlists characterise
 
@@ -38,6 +38,10 @@ build/merged/%.spice: build/layout/%.gds spice/%.sp layout/extract.toml kurbiq/f
 	$(PYTHON) -m kurbiq.fingers build/extracted/$*.spice $@
 
 build/merged/kurbiq.spice: $(patsubst %,spice/%.sp,kurbiq $(LEAVES)) $(DRAWN)
+
+# what the macro's top level adds to the filter's signal nets, against the leaf cells' own wiring
+wiring: merged
+	$(PYTHON) -m kurbiq.wiring
 
 build/schematic/%.sp: spice/%.sp
 	@mkdir -p build/schematic
