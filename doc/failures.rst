@@ -326,3 +326,20 @@ Searches ran out of ngspice's data space in CI
    simulations used up the machine's memory. A session now destroys the earlier plots before each
    analysis, since the benches read every result into Python first, and each ngspice stayed under
    200 MB in the next CI run.
+
+Macro
+-----
+
+Estimated wire loads in the macro's LVS schematic
+   The first LVS of the drawn macro stopped before comparing, because the schematic held ideal
+   elements: the ``cparasitic`` wire loads of ``biquad`` (10) and of the sequencer's netlist (43). They
+   estimate wiring that the filter's configuration does not draw. The macro's LVS schematic now takes
+   both cells from copies without them (``build/schematic/``, made by ``make``), and the filter's
+   configuration keeps them.
+
+Clock tree raised the sleep current
+   The routed sequencer, simulated for the first time with the flow's cells, drew 2.74 uA in sleep at
+   ff_hot in the ``wake`` bench against 2.03 uA for the synthesised netlist, because the flow built its
+   clock tree of three ``sg13g2_buf_4`` and the clock keeps running in sleep. The tree is now limited to
+   ``sg13g2_buf_1`` and ``sg13g2_buf_2`` (``CTS_BUF_LIST``), which gave 2.55 uA with the same slack
+   (+21.7 ns setup, +0.063 ns hold).

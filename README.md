@@ -25,8 +25,9 @@ small sequencer.
 | `rbank` | `spice/rbank.sp` | differential tuned resistor, 40, 20, 10, 5 kOhm |
 | `capbank` | `spice/capbank.sp` | 24 + binary 1 to 8 Cu of cap_cmim with the phase-lead resistors |
 | `bias` | `spice/bias.sp` | bias distribution, constant-gm core, buffers, power-down clamps |
-| `wakeseq` | `rtl/wakeseq.sv`, `spice/wakeseq.sp` | sequencer and its gate netlist (generated) |
+| `wakeseq` | `rtl/wakeseq.sv`, `spice/wakeseq.sp` | sequencer and its routed gate netlist (generated) |
 | `biquad`, `kurbiq` | `spice/biquad.sp`, `spice/kurbiq.sp` | the filter and the macro |
+| `kurbiq` layout | `layout/macro.py`, `layout/lef.py`, `rtl/kurbiq_blackbox.sv` | the macro's GDS and LEF, and its blackbox for the chip's netlist |
 
 ## Results
 
@@ -79,10 +80,12 @@ models (`tune` at tt in the same run); the datasheet quotes it. Every command be
 iterations of its first operating point as `op_iterations` (785 to 1003 for the filter in that run);
 the later analyses start from that point.
 
-The sequencer's rows come from `flow/run.sh`, which places and routes the gate netlist that the filter
-simulates (`build/wakeseq/wakeseq.v`) through the kit's stock OpenROAD flow; the flow adds input and
-output buffers, the clock tree and one fanout buffer on the clear net, which the filter's `wakeseq` cell
-does not carry. The model's rows and records come from the Python model, the rest from transistors.
+The sequencer's rows come from `flow/run.sh`, which places and routes the synthesised gate netlist
+(`build/wakeseq/wakeseq.v`) through the kit's stock OpenROAD flow. The flow adds five port buffers, a
+clock tree of three buffers with one dummy load and one fanout buffer on the clear net, and the routed
+netlist with those cells is the `wakeseq` cell that every filter bench simulates and the macro draws
+(`spice/wakeseq.sp`, written by `kurbiq/netlist.py`). The clock tree is built of `sg13g2_buf_1` and
+`sg13g2_buf_2` only, because the clock keeps running in sleep. The model's rows and records come from the Python model, the rest from transistors.
 Rows still open, with their reasons, are listed in `signoff/pending`.
 
 ## Drawn cells
@@ -130,6 +133,81 @@ Every configuration simulates that netlist through the cells' `extracted` keys, 
 to the schematic again. In the `ac` deck at tt without mismatch, on the three drawn cells of the
 time, the filter's response on it equalled that on Magic's netlist within 5e-6 dB, at less than half
 the cost a Newton iteration (`doc/failures.rst`, fingers of the extracted cells).
+
+### The macro
+
+![kurbiq layout](doc/kurbiq_layout.png)
+
+`layout/macro.py` (`make build/layout/kurbiq.gds`) assembles the macro from the five drawn leaf cells
+(four `rbank`, eight `fbamp`, six `capbank`, two `ota`, one `bias`), the four kit gates of the band
+decoder and the sequencer's routed GDS from the stock flow. It is 1486.0 x 734.0 um (1.091 mm^2). The
+leaf cells and the sequencer take 0.42 mm^2, and an empty strip of 1150 x 150 um along the lower
+edge, under the bus that carries `vctlb` and `vcm`, is kept for the tuning loop's replica bank and its
+two fbamps, its capacitor bank, its integrator OTA and its three small cells. The same script writes
+the LEF (`build/layout/kurbiq.lef`, by `layout/lef.py`). `rtl/kurbiq_blackbox.sv` holds the macro's
+ports, supplies included, for the chip's Verilog netlist; pytest reads it with Yosys.
+
+The signal flows from the west edge to the east edge in the order of the filter: Rin, RQ, C1 and OTA1,
+then R3, R2, the two C2 columns and OTA2. The filter's axis is horizontal at y = 455 um, with the p
+side above it and the n side mirrored below. The banks are turned a quarter turn so that their branches
+cross the axis, each with its p fbamp above and its n fbamp below. Each capacitor bank sits against
+the axis beside the OTA inputs it serves, and each OTA is placed with its input pair on the axis. R3's
+crossing is made where the two outputs land on R3's a ends, 24 um from the axis. The bias block, the
+sequencer and the decoder row sit at the west end, away from the virtual grounds. A TopMetal1 and
+TopMetal2 ring (vdd outside, vss inside) runs round the macro, with TopMetal1 straps over each column
+of cells and via stacks down to every cell's supply ports. Each net is an entry of a table of straight
+segments on a named layer and track.
+
+The virtual grounds run on Metal5 at 8 um either side of the axis, the first integrator's outputs at
+16 um and the filter's outputs at 24 um. `make wiring` (`kurbiq/wiring.py`) sums the capacitance on
+each of these nets in the extracted macro and subtracts that of the leaf ports on it, which leaves what
+the top level adds:
+
+| Net | In the extracted macro | Added by the top level |
+|---|---|---|
+| `vg1m`, `vg1p` | 580.6, 502.7 fF | 44.2, 41.9 fF |
+| `vg2m`, `vg2p` | 438.7, 391.5 fF | 28.3, 28.4 fF |
+| `o1p`, `o1n` | 649.5, 643.8 fF | 55.6, 57.5 fF |
+| `outp`, `outn` | 774.1, 767.6 fF | 69.4, 60.2 fF |
+
+The difference between the halves of each virtual ground lies in the leaf cells, whose extracted
+netlists the filter's configuration simulates too: each bank's `bp` carries 74.9 fF against 60.7 fF on
+`bn`, and the OTA's `inn` 288.1 fF against 255.0 fF on `inp`. The top level adds equal loads to the
+two halves within 2.3 fF.
+The filter's configuration, which simulates the top level as a schematic, carries estimated wire loads
+of 40 fF on each virtual ground and 60 fF on each output, close to these figures.
+
+Pins (`$PYTHON_EXE layout/lef.py --table build/layout/kurbiq.lef`; each pin is 1 um deep from its edge):
+
+| Pin | Direction | Edge | Layer | x (um) | y (um) |
+|---|---|---|---|---:|---:|
+| `inp` | input | west | Metal5 | 0.5 | 454.5 |
+| `inn` | input | west | Metal5 | 0.5 | 455.5 |
+| `ibias` | input | west | Metal5 | 0.5 | 456.505 |
+| `vctl` | input | west | Metal5 | 0.5 | 518.54 |
+| `rc0` | input | west | Metal3 | 0.5 | 353.5 |
+| `rc1` | input | west | Metal3 | 0.5 | 352.5 |
+| `rst_n` | input | west | Metal3 | 0.5 | 605.58 |
+| `wake` | input | west | Metal3 | 0.5 | 607.26 |
+| `clk` | input | west | Metal3 | 0.5 | 608.1 |
+| `outp` | output | east | Metal5 | 1485.5 | 479.0 |
+| `outn` | output | east | Metal5 | 1485.5 | 431.0 |
+| `cc0` | input | north | Metal4 | 435.6 | 733.5 |
+| `cc1` | input | north | Metal4 | 437.6 | 733.5 |
+| `cc2` | input | north | Metal4 | 439.6 | 733.5 |
+| `cc3` | input | north | Metal4 | 441.6 | 733.5 |
+| `ready` | output | north | Metal4 | 168.0 | 733.5 |
+| `vdd` | supply | north | TopMetal2 | 255.0 | 733.0 |
+| `vss` | supply | north | TopMetal1 | 285.0 | 733.5 |
+
+`signoff/macro.toml` signs the macro off as a block of kind `analog`: zero DRC errors, an LVS match of
+the whole GDS against `spice/kurbiq.sp` with its blocks, the capacitance-only extraction, the LEF check
+and the `macro_main` bench, which is the main deck on the extracted macro with the sequencer's routed
+cells. The LVS schematic takes `biquad` and `wakeseq` without their estimated wire loads
+(`build/schematic/`, written by `make`), because the drawn top level carries its own wiring. The planted
+fault `tests/faults/macro_r3_crossing_straight.patch` draws R3 straight, so the loop closes with the
+wrong sign, and LVS catches it. The kit's density and antenna rules are not run on the macro; metal
+fill is left to the chip.
 
 ## Use
 
