@@ -106,6 +106,93 @@ The pins are listed in the port order of the ``kurbiq`` subcircuit (``spice/kurb
      - 1.08 to 1.32 V
      - One supply for the analog blocks and the sequencer.
 
+Layout
+------
+
+.. figure:: kurbiq_layout.png
+
+   The macro, 1486.0 x 734.0 um (1.091 mm^2), drawn by ``layout/macro.py``, picture by
+   ``layout/picture.py``. Inputs on the west edge, outputs on the east edge, the bias block and the
+   sequencer at the west end, and the strip along the south edge kept free for the tuning loop.
+
+The macro is delivered as ``build/layout/kurbiq.gds`` with its LEF (``build/layout/kurbiq.lef``, class
+BLOCK, origin at the lower-left corner) and a Verilog blackbox (``rtl/kurbiq_blackbox.sv``). Every
+metal layer from Metal1 to TopMetal2 is obstructed over the macro except at the pins. The pins are
+1 um deep from their edge (``vdd`` 2 um). Positions are pin centres from the lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 16 14 14
+
+   * - Pin
+     - Edge
+     - Layer
+     - Width (um)
+     - x (um)
+     - y (um)
+   * - ``inp``, ``inn``
+     - west
+     - Metal5
+     - 0.4
+     - 0.5
+     - 454.5, 455.5
+   * - ``ibias``
+     - west
+     - Metal5
+     - 0.4
+     - 0.5
+     - 456.505
+   * - ``vctl``
+     - west
+     - Metal5
+     - 0.4
+     - 0.5
+     - 518.54
+   * - ``rc0``, ``rc1``
+     - west
+     - Metal3
+     - 0.2
+     - 0.5
+     - 353.5, 352.5
+   * - ``rst_n``, ``wake``, ``clk``
+     - west
+     - Metal3
+     - 0.2
+     - 0.5
+     - 605.58, 607.26, 608.1
+   * - ``outp``, ``outn``
+     - east
+     - Metal5
+     - 0.4
+     - 1485.5
+     - 479.0, 431.0
+   * - ``cc0`` to ``cc3``
+     - north
+     - Metal4
+     - 0.4
+     - 435.6, 437.6, 439.6, 441.6
+     - 733.5
+   * - ``ready``
+     - north
+     - Metal4
+     - 0.4
+     - 168.0
+     - 733.5
+   * - ``vdd``
+     - north
+     - TopMetal2
+     - 10
+     - 255.0
+     - 733.0
+   * - ``vss``
+     - north
+     - TopMetal1
+     - 10
+     - 285.0
+     - 733.5
+
+MACRO_FIGURES
+
 Operating conditions
 --------------------
 
@@ -318,6 +405,6 @@ Generated files
 ``make datasheet`` runs ``doc/plots.py``, which reads a signoff run folder (``build/signoff/kurbiq`` by
 default, another with ``--run``) and writes ``doc/datasheet_table.rst`` and the PNGs ``response.png``,
 ``noise.png``, ``hd3.png``, ``wake.png``, ``core.png`` and ``model.png`` under ``doc/``. The PNGs are committed with
-their generator. Each plot names its run and how the blocks were simulated in its title. A missing
+their generator. ``kurbiq_layout.png`` is written by ``layout/picture.py`` from the macro's GDS. Each plot names its run and how the blocks were simulated in its title. A missing
 or malformed input file stops the figure that needs it with a message naming the file, and the
 command then exits non-zero. The model plot reads the model bench's ``sweep.txt`` and ``codes.txt``.

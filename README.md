@@ -177,7 +177,7 @@ two halves within 2.3 fF.
 The filter's configuration, which simulates the top level as a schematic, carries estimated wire loads
 of 40 fF on each virtual ground and 60 fF on each output, close to these figures.
 
-Pins (`$PYTHON_EXE layout/lef.py --table build/layout/kurbiq.lef`; each pin is 1 um deep from its edge):
+Pins (`$PYTHON_EXE layout/lef.py --table build/layout/kurbiq.lef`; each pin is 1 um deep from its edge, `vdd` 2 um):
 
 | Pin | Direction | Edge | Layer | x (um) | y (um) |
 |---|---|---|---|---:|---:|
@@ -215,8 +215,8 @@ Two commands build and judge everything:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer's gate netlist, the drawn cells and their extracted netlists, and characterises the filter at tt with every bench in one `signoff sim` call, side by side, naming each bench as it ends |
-| `make test` | what CI runs (`.ci/run` installs the packages first): the gate netlist, the drawn cells and their extracted netlists, pytest, then `signoff run` on every configuration in `signoff/` (`bias`, `capbank`, `fbamp`, `kurbiq`, `ota`, `rbank`) side by side over its corners, then the open items |
+| `make` | builds the sequencer's routed netlist, the drawn cells and the macro with their extracted netlists, and characterises the filter at tt with every bench in one `signoff sim` call, side by side, naming each bench as it ends |
+| `make test` | what CI runs (`.ci/run` installs the packages first): the routed netlist, the drawn cells and the macro with their extracted netlists, pytest, then `signoff run` on every configuration in `signoff/` (`bias`, `capbank`, `fbamp`, `kurbiq`, `macro`, `ota`, `rbank`) side by side over its corners, then the open items |
 
 The project needs `signoff`, the sign-off tool installed on the machine, besides ngspice, Yosys,
 Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
@@ -228,7 +228,8 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make merged` | each drawn cell extracted and matched by `signoff extract`, its fingers joined, into `build/merged/` |
-| `make seq_flow` | the sequencer through the kit's stock OpenROAD flow (`flow/run.sh`), outputs under `build/flow` |
+| `make wiring` | the capacitance on the filter's signal nets in the extracted macro, and what its top level adds |
+| `make seq_flow` | the sequencer through the kit's stock OpenROAD flow (`flow/run.sh`), outputs under `build/flow`; `make` runs the same flow to take the routed netlist and GDS into `build/wakeseq/` |
 | `make datasheet` | `doc/datasheet_table.rst` and the datasheet's PNGs from a signoff run folder (`RUN=`, default `build/signoff/kurbiq`) |
 | `make records` | `doc/records.rst`, the model's cutoff against `vctl` at every code and corner, from the models that a run saved |
 | `make crossings` | each block's shortest testbench and the trim at the crossing corners (`doc/crossings.rst`) |
