@@ -11,8 +11,9 @@ the coarse frequency. A small sequencer (``wakeseq``) powers the filter down in 
 
 Figures in this datasheet come from the |run| unless stated otherwise. That run simulates the
 five drawn analog blocks (``ota``, ``fbamp``, ``rbank``, ``capbank`` and ``bias``) as their extracted layouts
-(capacitance only, parallel fingers joined), and the sequencer's and decoder's kit gates as schematic
-with junction areas and estimated wire loads.
+(capacitance only, parallel fingers joined), and the sequencer's routed gates and the decoder's kit
+gates as schematic with junction areas and estimated wire loads. The figures on the drawn macro are
+marked as such.
 
 Block diagram
 -------------
@@ -191,7 +192,35 @@ metal layer from Metal1 to TopMetal2 is obstructed over the macro except at the 
      - 285.0
      - 733.5
 
-MACRO_FIGURES
+The main function on the extracted macro (``macro_main``, the main deck on the macro's flat extracted
+netlist with the sequencer's routed cells, from ``signoff run signoff/macro.toml`` in the same ``.ci/run``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain at 100 kHz after wake-up (limit +/-0.3 dB at tt, +/-0.5 dB)
+     - -0.016 dB
+     - no figure
+     - -0.027 dB
+   * - Rejection at 5 MHz
+     - 27.97 dB
+     - no figure
+     - 24.81 dB
+   * - ``ready`` after ``wake``
+     - 8.35 us
+     - no figure
+     - 8.35 us
+
+At ss_cold the operating point of the flat extracted macro does not converge, so that corner has no
+figure and its row stands in ``signoff/pending``. The top level adds 42 to 44 fF to each first virtual
+ground, 28 fF to each second one, 56 to 58 fF to each first-integrator output and 60 to 69 fF to each
+output (``make wiring`` on the same run's extracted macro), against the 40 and 60 fF that the filter's
+own configuration estimates.
 
 Operating conditions
 --------------------

@@ -32,13 +32,15 @@ small sequencer.
 ## Results
 
 Worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) from `.ci/run` with an empty HOME on a
-clean clone of commit a702eb1, which ran `signoff run` on the six configurations side by side (every
-one SIGNOFF PASS; 626 s on 8 cores, of which the filter's rows took 578 s and its faults 35 s). Every
-filter bench runs the five drawn analog blocks (`ota`, `fbamp`, `rbank`, `capbank`, `bias`) as their
-extracted layouts with the fingers joined, and the sequencer's and decoder's kit gates as schematic
-with junction areas and estimated wire loads. The last five rows come from the drawn blocks' own
-configurations, on their extracted netlists. CI's own run is the one that counts; its table is in
-`build/signoff/NAME/spec/table.md`, and the datasheet (`doc/datasheet.rst`) gives every corner.
+clean clone of commit f89f866, which ran `signoff run` on the seven configurations side by side (six SIGNOFF PASS
+and `macro` SIGNOFF OPEN, whose only open item is `macro_gain` at ss_cold; 1155 s on 8 cores, of which
+the filter's rows took 1022 s, its faults 44 s and the macro's rows 754 s).
+Every filter bench runs the five drawn analog blocks (`ota`, `fbamp`, `rbank`, `capbank`, `bias`) as
+their extracted layouts with the fingers joined, and the sequencer's routed gates and the decoder's kit
+gates as schematic with junction areas and estimated wire loads. The drawn blocks' rows come from their
+own configurations, and the macro's rows from `signoff/macro.toml` on the extracted macro. CI's own run
+is the one that counts; its table is in `build/signoff/NAME/spec/table.md`, and the datasheet
+(`doc/datasheet.rst`) gives every corner.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -49,7 +51,7 @@ configurations, on their extracted netlists. CI's own run is the one that counts
 | input-referred noise, 10 kHz to 1 MHz | 70 uV (stretch 50) | 48.9 uV | ss_hot | `noise` |
 | HD3, 200 kHz, 600 mVpp | -55 dBc | -69.6 dBc | ss_cold | `hd3` |
 | wake-up to 1% | 10 us | 2.97 us | ss_cold | `wake` |
-| power-down current | 5 uA | 2.03 uA | ff_hot | `wake` |
+| power-down current | 5 uA | 2.55 uA | ff_hot | `wake` |
 | active current | 2.0 mA | 1.052 mA | tt | `wake` |
 | gain at 100 kHz after wake-up | +/-0.3 dB at tt, +/-0.5 dB | -0.016 dB at tt, -0.027 dB | ff_hot | `main` |
 | rejection at 5 MHz | 20 dB | 24.8 dB | ff_hot | `main` |
@@ -63,7 +65,7 @@ configurations, on their extracted netlists. CI's own run is the one that counts
 | model against transistors, cutoff over vctl | 3% | 0.48% | ss_cold | `model` |
 | sequencer bench | 0 failures | 0 failures, 0 unknown outputs | | `seq_tb` |
 | sequencer setup slack, slow corner, 5% derate | 0 ns | +21.7 ns | | `seq_flow` |
-| sequencer hold slack, fast corner, 5% derate | 0 ns | +0.064 ns | | `seq_flow` |
+| sequencer hold slack, fast corner, 5% derate | 0 ns | +0.063 ns | | `seq_flow` |
 | sequencer detailed-routing violations | 0 | 0 | | `seq_flow` |
 | cutoff error, input CM 0.395 and 0.405 V | 2% | 1.10% | ss_cold | `tune` |
 | HD3, input CM 0.395 and 0.405 V | -55 dBc | -69.8 dBc | ss_cold | `hd3` |
@@ -74,6 +76,14 @@ configurations, on their extracted netlists. CI's own run is the one that counts
 | capacitance step of the extracted `capbank` | 8% | 4.47% | ff_hot | `capbank_block` |
 | OTA alone, extracted, in the trimmed filter | 55 deg | 61.4 deg | ff_hot | `ota_block` |
 | bias block alone, extracted, start-up from a ramp and from sleep | 2 us | 1.76 us | ss_hot | `bias_block` |
+| gain at 100 kHz after wake-up, extracted macro | +/-0.3 dB at tt | -0.016 dB | tt | `macro_main` |
+| gain at 100 kHz after wake-up, extracted macro | +/-0.5 dB | -0.027 dB; no figure at ss_cold (pending) | ff_hot | `macro_main` |
+
+On the extracted macro the main deck's operating point does not converge at ss_cold, under klu or
+Sparse, so `macro_gain` has no figure there and stands in `signoff/pending`. At tt and ff_hot the
+extracted macro gives the gain of the filter's own `main` bench within 0.001 dB (rejection 27.97 and
+24.81 dB, `ready` at 8.35 us). The `macro_main` runs take about 8.5 minutes each, against about 4 for
+`main` in the filter's configuration.
 
 Trimmed once at tt and 27 C, the cutoff moves by +1.66% at -20 C and -2.47% at 85 C on the same
 models (`tune` at tt in the same run); the datasheet quotes it. Every command bench prints the Newton
