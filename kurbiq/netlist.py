@@ -36,12 +36,13 @@ def _net_names(module):
                     names[bit] = f"n{bit}"
                 else:
                     names[bit] = name if len(net["bits"]) == 1 else f"{name}[{index}]"
-    spice = {}
-    for bit, name in names.items():
-        name = re.sub(r"[^\w]", "_", name.lstrip("\\$")).strip("_") or f"n{bit}"
-        # a routed netlist's _07_ would become the number 07
-        spice[bit] = f"n{name}" if name[0].isdigit() else name
-    return spice
+    return {bit: _spice_name(name.lstrip("\\$"), f"n{bit}") for bit, name in names.items()}
+
+
+def _spice_name(name, fallback):
+    name = re.sub(r"[^\w]", "_", name).strip("_") or fallback
+    # a routed netlist's _07_ would become the number 07
+    return f"n{name}" if name[0].isdigit() else name
 
 
 def _direction(netlist, kind, pin):
@@ -54,7 +55,11 @@ def port_order(netlist, top):
     module = netlist.get("modules", {}).get(top)
     if module is None:
         raise NetlistError(f"module {top} is not in the netlist")
-    return list(_net_names(module)[bit] for port in module["ports"].values() for bit in port["bits"])
+    return _ports(module, _net_names(module))
+
+
+def _ports(module, names):
+    return [names[bit] for port in module["ports"].values() for bit in port["bits"]]
 
 
 def write_subckt(netlist, top, library, supplies=("vdd", "vss"), source="", wire_ff=0.0, ports=None):
@@ -65,9 +70,7 @@ def write_subckt(netlist, top, library, supplies=("vdd", "vss"), source="", wire
         raise NetlistError(f"module {top} is not in the netlist")
     module = modules[top]
     names = _net_names(module)
-    port_list = []
-    for name, port in module["ports"].items():
-        port_list += [names[bit] for bit in port["bits"]]
+    port_list = _ports(module, names)
     if ports is not None:
         if sorted(ports) != sorted(port_list):
             raise NetlistError(f"the port order {ports} does not name the ports {port_list} of {top}")
@@ -91,7 +94,7 @@ def write_subckt(netlist, top, library, supplies=("vdd", "vss"), source="", wire
                 # a clock tree's dummy load leaves its output open; only an output may be
                 if _direction(netlist, kind, pin) != "output":
                     raise NetlistError(f"{instance} ({kind}): pin {pin} is unconnected")
-                nets.append(re.sub(r"[^\w]", "_", f"open_{instance}_{pin}"))
+                nets.append(_spice_name(f"open_{instance}_{pin}", pin))
                 continue
             bits = connections[pin]
             if len(bits) != 1 or not isinstance(bits[0], int):
