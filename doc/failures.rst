@@ -343,3 +343,12 @@ Clock tree raised the sleep current
    clock tree of three ``sg13g2_buf_4`` and the clock keeps running in sleep. The tree is now limited to
    ``sg13g2_buf_1`` and ``sg13g2_buf_2`` (``CTS_BUF_LIST``), which gave 2.55 uA with the same slack
    (+21.7 ns setup, +0.063 ns hold).
+
+Operating point of the extracted macro at ss_cold
+   The main deck on the flat extracted macro found no operating point at ss_cold in the ``.ci/run`` of
+   commit 5868b5a: dynamic and true gmin stepping, source stepping and the transient operating point all
+   failed under klu, and again under Sparse in a trial with the same netlist. At tt and ff_hot it
+   converges, and the filter's own ``main`` bench, with the same extracted blocks under the schematic
+   top level, converges at every corner. Not mended yet: the row stands in ``signoff/pending``. A trial
+   of the same deck with ``uic`` at ss_cold, the macro starting from zero in sleep, ran through and gave
+   -0.012 dB in about 23 minutes.
