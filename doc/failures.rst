@@ -349,6 +349,9 @@ Operating point of the extracted macro at ss_cold
    commit 5868b5a: dynamic and true gmin stepping, source stepping and the transient operating point all
    failed under klu, and again under Sparse in a trial with the same netlist. At tt and ff_hot it
    converges, and the filter's own ``main`` bench, with the same extracted blocks under the schematic
-   top level, converges at every corner. Not mended yet: the row stands in ``signoff/pending``. A trial
-   of the same deck with ``uic`` at ss_cold, the macro starting from zero in sleep, ran through and gave
-   -0.012 dB in about 23 minutes.
+   top level, converges at every corner. The macro's bench now runs its own deck,
+   ``benches/macro_main.sp``, with the main deck's stimulus and record but ``tran ... uic``: the macro
+   starts from zero with the supplies on and ``rst_n`` and ``wake`` low, and the sequencer wakes it as in
+   the main deck. ``signoff sim`` of that bench gave -0.012 dB at ss_cold and -0.016 dB at tt, ready at
+   8.35 us at both, in about 410 s each. An earlier trial of the same start outside CI had taken about 23
+   minutes at ss_cold; what made it slower was not looked into.

@@ -44,10 +44,11 @@ def test_windows_fit_the_decks(monkeypatch):
     assert 0.3e-6 < settings["sleep"][0] < settings["sleep"][1] <= wake
     assert wake < settings["awake"][0] < settings["awake"][1] <= stop + 1e-12
 
-    # ready rises within 32 clocks of 250 ns after wake
-    wake, stop = deck_settings("main.sp")
+    # ready rises within 32 clocks of 250 ns after wake, in the main deck and in the macro's
     start, end = settings["window"]
-    assert wake + 32 * 250e-9 <= start < end <= stop + 1e-12
+    for deck in ("main.sp", "macro_main.sp"):
+        wake, stop = deck_settings(deck)
+        assert wake + 32 * 250e-9 <= start < end <= stop + 1e-12
     # half a period of the 100 kHz tone and 25 whole periods of the 5 MHz one
     assert end - start == pytest.approx(0.5 / post.LOW_TONE)
 

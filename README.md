@@ -212,8 +212,10 @@ Pins (`$PYTHON_EXE layout/lef.py --table build/layout/kurbiq.lef`; each pin is 1
 
 `signoff/macro.toml` signs the macro off as a block of kind `analog`: zero DRC errors, an LVS match of
 the whole GDS against `spice/kurbiq.sp` with its blocks, the capacitance-only extraction, the LEF check
-and the `macro_main` bench, which is the main deck on the extracted macro with the sequencer's routed
-cells. The LVS schematic takes `biquad` and `wakeseq` without their estimated wire loads
+and the `macro_main` bench, the main deck's stimulus and record (`benches/tones.sp`) on the extracted
+macro with the sequencer's routed cells. Its deck, `benches/macro_main.sp`, starts the transient with
+`uic`, from zero with the supplies on and `rst_n` and `wake` low, because the flat extracted macro's
+operating point does not converge at ss_cold; the sequencer then wakes the macro as in the main deck. The LVS schematic takes `biquad` and `wakeseq` without their estimated wire loads
 (`build/schematic/`, written by `make`), because the drawn top level carries its own wiring. The planted
 fault `tests/faults/macro_r3_crossing_straight.patch` draws R3 straight, so the loop closes with the
 wrong sign, and LVS catches it. The kit's density and antenna rules are not run on the macro; metal
