@@ -192,8 +192,9 @@ metal layer from Metal1 to TopMetal2 is obstructed over the macro except at the 
      - 285.0
      - 733.5
 
-The main function on the extracted macro (``macro_main``, the main deck on the macro's flat extracted
-netlist with the sequencer's routed cells, from ``signoff run signoff/macro.toml`` in the same ``.ci/run``):
+The main function on the extracted macro (``macro_main``, the main deck's stimulus and record on the
+macro's flat extracted netlist with the sequencer's routed cells, started from zero with ``uic``, from
+``signoff run signoff/macro.toml`` in the same ``.ci/run``):
 
 .. list-table::
    :header-rows: 1
@@ -205,19 +206,20 @@ netlist with the sequencer's routed cells, from ``signoff run signoff/macro.toml
      - ff_hot
    * - Gain at 100 kHz after wake-up (limit +/-0.3 dB at tt, +/-0.5 dB)
      - -0.016 dB
-     - no figure
+     - -0.012 dB
      - -0.027 dB
    * - Rejection at 5 MHz
      - 27.97 dB
-     - no figure
+     - 31.23 dB
      - 24.81 dB
-   * - ``ready`` after ``wake``
+   * - ``ready`` rises, from the start of the record (``wake`` at 0.5 us)
      - 8.35 us
-     - no figure
+     - 8.35 us
      - 8.35 us
 
-At ss_cold the operating point of the flat extracted macro does not converge, so that corner has no
-figure and its row stands in ``signoff/pending``. The top level adds 42 to 44 fF to each first virtual
+The transient starts from zero, with the supplies on and ``rst_n`` and ``wake`` low, because the flat
+extracted macro's operating point does not converge at ss_cold; the gain agrees with the filter's own
+``main`` bench within 0.001 dB at each corner. The top level adds 42 to 44 fF to each first virtual
 ground, 28 fF to each second one, 56 to 58 fF to each first-integrator output and 60 to 69 fF to each
 output (``make wiring`` on the same run's extracted macro), against the 40 and 60 fF that the filter's
 own configuration estimates.

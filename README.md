@@ -32,9 +32,9 @@ small sequencer.
 ## Results
 
 Worst figure over the corners (tt, ss_cold, ss_hot, ff_hot) from `.ci/run` with an empty HOME on a
-clean clone of commit f89f866, which ran `signoff run` on the seven configurations side by side (six SIGNOFF PASS
-and `macro` SIGNOFF OPEN, whose only open item is `macro_gain` at ss_cold; 1155 s on 8 cores, of which
-the filter's rows took 1022 s, its faults 44 s and the macro's rows 754 s).
+clean clone of commit 63334e6, which ran `signoff run` on the seven configurations side by side (all
+seven SIGNOFF PASS; 1182 s on 8 cores, of which the filter's rows took 1037 s, its faults 41 s and the
+macro's rows 811 s).
 Every filter bench runs the five drawn analog blocks (`ota`, `fbamp`, `rbank`, `capbank`, `bias`) as
 their extracted layouts with the fingers joined, and the sequencer's routed gates and the decoder's kit
 gates as schematic with junction areas and estimated wire loads. The drawn blocks' rows come from their
@@ -77,13 +77,13 @@ is the one that counts; its table is in `build/signoff/NAME/spec/table.md`, and 
 | OTA alone, extracted, in the trimmed filter | 55 deg | 61.4 deg | ff_hot | `ota_block` |
 | bias block alone, extracted, start-up from a ramp and from sleep | 2 us | 1.76 us | ss_hot | `bias_block` |
 | gain at 100 kHz after wake-up, extracted macro | +/-0.3 dB at tt | -0.016 dB | tt | `macro_main` |
-| gain at 100 kHz after wake-up, extracted macro | +/-0.5 dB | -0.027 dB; no figure at ss_cold (pending) | ff_hot | `macro_main` |
+| gain at 100 kHz after wake-up, extracted macro | +/-0.5 dB | -0.027 dB | ff_hot | `macro_main` |
 
-On the extracted macro the main deck's operating point does not converge at ss_cold, under klu or
-Sparse, so `macro_gain` has no figure there and stands in `signoff/pending`. At tt and ff_hot the
-extracted macro gives the gain of the filter's own `main` bench within 0.001 dB (rejection 27.97 and
-24.81 dB, `ready` at 8.35 us). The `macro_main` runs take about 8.5 minutes each, against about 4 for
-`main` in the filter's configuration.
+On the extracted macro, `macro_main` gives -0.016 dB at tt, -0.012 dB at ss_cold and -0.027 dB at
+ff_hot, within 0.001 dB of the filter's own `main` bench at each of the three corners (rejection 27.97, 31.23 and
+24.81 dB; `ready` rises at 8.35 us into the record, 7.85 us after `wake`). Its deck starts from zero with
+`uic`, because the flat extracted macro's operating point does not converge at ss_cold
+(`doc/failures.rst`). The macro's rows took 811 s, its three corners side by side.
 
 Trimmed once at tt and 27 C, the cutoff moves by +1.66% at -20 C and -2.47% at 85 C on the same
 models (`tune` at tt in the same run); the datasheet quotes it. Every command bench prints the Newton
