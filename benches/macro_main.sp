@@ -2,10 +2,6 @@
 * at the nominal setting; the stimulus and record are the main deck's
 .include spice/biquad.sp
 .include spice/kurbiq.sp
-.param code=7 rc_code=2 vctl_set=0.17 vicm=0.40 tone_peak=0.2 t_wake=0.5u
-.include benches/supplies.sp
-.include benches/common.sp
-.include benches/sequencer.sp
 .include benches/tones.sp
 
 * klu, as in the main deck

@@ -1,10 +1,6 @@
 * kurbiq main function: wake up, then a 100 kHz and a 5 MHz tone at the nominal setting
 .include spice/biquad.sp
 .include spice/kurbiq.sp
-.param code=7 rc_code=2 vctl_set=0.17 vicm=0.40 tone_peak=0.2 t_wake=0.5u
-.include benches/supplies.sp
-.include benches/common.sp
-.include benches/sequencer.sp
 .include benches/tones.sp
 
 * klu solves this transient a quarter faster than Sparse, and every printed figure at tt agrees within 0.04%

@@ -69,8 +69,8 @@ def main(argv=None):
                 if leaf not in leaves:
                     leaves[leaf] = net_capacitance((Path(args.leaves) / f"{leaf}.spice").read_text())
                 parts.append((leaves[leaf], port))
-            print(f"{net}: {whole[net] * 1e15:.1f} fF in all, {added(whole, net, parts) * 1e15:.1f} fF "
-                  "from the top level")
+            extra = added(whole, net, parts)
+            print(f"{net}: {whole[net] * 1e15:.1f} fF in all, {extra * 1e15:.1f} fF from the top level")
     except (OSError, KeyError, WiringError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,9 @@ def figures(capsys, bench):
 
 def deck_settings(name):
     text = (BENCHES / name).read_text()
+    # with the bench files that the deck includes, where the main decks set t_wake
+    included = re.findall(r"^\.include (benches/\S+)", text, re.M)
+    text += "".join((BENCHES.parent / path).read_text() for path in included)
     wake = float(re.search(r"t_wake=([\d.]+)u", text).group(1)) * 1e-6
     stop = float(re.search(r"^tran \S+ ([\d.]+)u", text, re.M).group(1)) * 1e-6
     return wake, stop
