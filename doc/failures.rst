@@ -355,3 +355,15 @@ Operating point of the extracted macro at ss_cold
    the main deck. ``signoff sim`` of that bench gave -0.012 dB at ss_cold and -0.016 dB at tt, ready at
    8.35 us at both, in about 410 s each. An earlier trial of the same start outside CI had taken about 23
    minutes at ss_cold; what made it slower was not looked into.
+
+Layout runs side by side deleted each other's PCell module
+   The ``.ci/run`` of commit 97a7e38 on the landing machine ended with ``make signoff`` failing after
+   1097 s, with the ``ota`` and ``rbank`` configurations passing; the part of its output that was kept
+   does not show which configuration failed. The configurations run side by side, and each fault rebuilds
+   a drawn cell with ``layout/core.py`` or ``layout/macro.py``. The kit's PCell library writes each
+   module it preprocesses to one fixed name in the temp folder (``via_stack_code_pre.py``) and deletes
+   it after loading it, so two layout runs at once can delete the other's copy. Three copies of the
+   repository building ``rbank`` at once failed in two runs of the third of three trials with
+   ``FileNotFoundError`` in the library's loader. ``layout/kit.py`` now points the temp folder at a
+   folder of the run's own before it loads the library; with it, four trials of three builds at once
+   all passed, and the GDS compared identical to the one built before.

@@ -1,7 +1,10 @@
 """The kit's PCells and layers in a plain klayout.db script."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -10,6 +13,12 @@ sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-a
 
 import pya  # noqa: E402,F401  (the PCell library registers through pya)
 import klayout.db as db  # noqa: E402
+
+# the kit's PCell library writes each module it preprocesses to one fixed name in the temp folder and deletes
+# it after loading, so layout runs side by side (the configurations' faults) delete each other's copy; a
+# folder of this run's own keeps them apart
+tempfile.tempdir = tempfile.mkdtemp(prefix="kurbiq-pycell-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 LIBRARY = "SG13_dev"
