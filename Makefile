@@ -99,7 +99,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, so the drawn blocks' runs fill the cores while the filter's
-# longest benches finish; each log is printed whole afterwards
+# longest benches finish; each log is printed whole afterwards, and the last line of each at the end, so that
+# a shortened record of the output still shows which configuration failed
 signoff: netlists merged
 	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
@@ -110,6 +111,10 @@ signoff: netlists merged
 	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; cat build/signoff/$$name.log; \
 	    [ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	echo "== last line of each signoff run"; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "$$name (exit $$(cat build/signoff/$$name.status 2>/dev/null || echo none)): $$(tail -n 1 build/signoff/$$name.log)"; \
 	done; exit $$status
 
 test: netlists merged pytest signoff
