@@ -366,4 +366,6 @@ Layout runs side by side deleted each other's PCell module
    repository building ``rbank`` at once failed in two runs of the third of three trials with
    ``FileNotFoundError`` in the library's loader. ``layout/kit.py`` now points the temp folder at a
    folder of the run's own before it loads the library; with it, four trials of three builds at once
-   all passed, and the GDS compared identical to the one built before.
+   all passed, and the GDS compared identical to the one built before. The output that was kept does
+   not show that this race is what failed in that run; ``make signoff`` now prints the last line of
+   each configuration's run after the logs, so that a shortened record names the one that failed.
