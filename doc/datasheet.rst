@@ -93,7 +93,9 @@ The pins are listed in the port order of the ``kurbiq`` subcircuit (``spice/kurb
    * - ``rst_n``
      - input
      - CMOS
-     - Asynchronous reset, active low.
+     - Asynchronous reset, active low. Hold low until ``vdd`` is within its range, or hold ``wake`` low
+       until then. The sequencer has no power-on reset, so with both high during a slow supply ramp
+       ``ready`` rises before the output has settled.
    * - ``wake``
      - input
      - CMOS, asynchronous
@@ -307,10 +309,12 @@ gain at 10 kHz.
    :end-before: .. specification table
 
 A trim made once holds only at its temperature, because rppd and the tuning transistors drift while
-the codes and ``vctl`` stay. Trimmed at |drift_corner| and 27 C to |drift_fc|, the same setting gives
-|drift_fc_cold| at -20 C (|drift_cold|) and |drift_fc_hot| at 85 C (|drift_hot|) on the same models,
-from the ``tune`` bench of the |run|. A chip that trims once at test must budget this drift against
-the 2% cutoff tolerance, or trim again in use.
+the codes and ``vctl`` stay. Trimmed at |drift_corner|, 27 C and 1.2 V to |drift_fc|, the same setting
+gives |drift_fc_cold| at -20 C (|drift_cold|) and |drift_fc_hot| at 85 C (|drift_hot|) at the same
+supply and on the same models, from the ``tune`` bench of the |run|. The supply range and the slow and
+fast corners move it further; that bench does not measure them. A chip that trims once at test must
+budget the drift over its whole range of supply, temperature and process against the 2% cutoff
+tolerance, or trim again in use.
 
 Wake-up and sleep
 -----------------

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed once before design work, on the specification and the plan alone, by reading and
 hand calculation. A second reading of the plan added case 9. Cases 10 to 14 come from a review of the
 first landed circuit and of its CI run, cases 15 to 19 from a review of the corners, the drawn core,
-the model and the flow, and cases 20 to 24 from a review of the plan of the tuning loop. The table keeps each fault with its
-failing case, its severity, the fix in the design and the test or run that covers it.
+the model and the flow, cases 20 to 24 from a review of the plan of the tuning loop, and case 25 from a
+reading of the documents. The table keeps each fault with its failing case, its severity, the fix in
+the design and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +191,10 @@ failing case, its severity, the fix in the design and the test or run that cover
      - CI runs single chopped decisions at codes bisected from the model (``lock``), and the model
        records the calibration; the whole calibration is a make target at tt.
      - not built yet (``signoff/pending``, auto_mode)
+   * - 25
+     - Drift quoted without supply and corner; ``rst_n`` at power-up unstated, though the sequencer
+       lacks a power-on reset.
+     - datasheet
+     - Datasheet and README state the drift's conditions, and that ``rst_n`` or ``wake`` stays low
+       until ``vdd`` is in range.
+     - documents alone

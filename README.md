@@ -85,10 +85,11 @@ ff_hot, within 0.001 dB of the filter's own `main` bench at each of the three co
 `uic`, because the flat extracted macro's operating point does not converge at ss_cold
 (`doc/failures.rst`). The macro's rows took 811 s, its three corners side by side.
 
-Trimmed once at tt and 27 C, the cutoff moves by +1.66% at -20 C and -2.47% at 85 C on the same
-models (`tune` at tt in the same run); the datasheet quotes it. Every command bench prints the Newton
-iterations of its first operating point as `op_iterations` (785 to 1003 for the filter in that run);
-the later analyses start from that point.
+Trimmed once at tt, 27 C and 1.2 V, the same setting moves the cutoff by +1.66% at -20 C and -2.47%
+at 85 C at the same supply and on the same models (`tune` at tt in the same run); the datasheet quotes
+it. The supply range and the slow and fast corners move it further; that bench does not measure them.
+Every command bench prints the Newton iterations of its first operating point as `op_iterations` (785
+to 1003 for the filter in that run); the later analyses start from that point.
 
 The sequencer's rows come from `flow/run.sh`, which places and routes the synthesised gate netlist
 (`build/wakeseq/wakeseq.v`) through the kit's stock OpenROAD flow. The flow adds five port buffers, a
@@ -286,6 +287,6 @@ cutoff falls as it rises) by trimming. The tuning transistors conduct only below
 | `rc[1:0]` | input | band: 0.25, 0.5, 1, 2 MHz |
 | `ibias` | input | 10 uA into the pin |
 | `clk` | input | 4 MHz sequencer clock |
-| `rst_n` | input | asynchronous reset |
+| `rst_n` | input | asynchronous reset, active low. Hold low until `vdd` is within its range, or hold `wake` low until then. The sequencer has no power-on reset, so with both high during a slow supply ramp `ready` rises before the output has settled. |
 | `wake` | input | power request, asynchronous |
 | `ready` | output | output settled |
